@@ -1,0 +1,54 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS ?= $(shell nproc)
+LADDER_UNIT := --width 14.4 --length 8 --fingers 2
+
+.PHONY: all netlists check-netlists main test pytest signoff ladder-sweep lock clean
+
+all: netlists
+
+# NETLISTS
+netlists: circuits/kowl_ladder.sp benches/function.sp
+
+circuits/kowl_ladder.sp: circuits/gen_ladder.py
+	$(PYTHON) circuits/gen_ladder.py $(LADDER_UNIT) -o $@
+
+benches/function.sp: benches/gen_function.py
+	$(PYTHON) benches/gen_function.py
+
+# Regenerates the typed-out netlists into build/ and fails if the committed ones differ.
+check-netlists:
+	mkdir -p build/netlists
+	$(PYTHON) circuits/gen_ladder.py $(LADDER_UNIT) -o build/netlists/kowl_ladder.sp
+	cmp build/netlists/kowl_ladder.sp circuits/kowl_ladder.sp
+	cp benches/function.sp build/netlists/function.committed.sp
+	$(PYTHON) benches/gen_function.py
+	cmp benches/function.sp build/netlists/function.committed.sp
+
+# MAIN JOB
+main: netlists
+	signoff sim signoff/kowl.toml linearity --corner typ_1p20V_27C --samples 0 --at temp=27 -j $(JOBS)
+
+# TESTS
+test: check-netlists pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+# DESIGN RUNS
+ladder-sweep:
+	$(PYTHON) benches/blocks/ladder_sweep.py --lengths 4,6,8,10 --inversions 15,30,60 \
+	  --cases typ,slow_cold,fast_hot,typ_cold,typ_hot --jobs $(JOBS)
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

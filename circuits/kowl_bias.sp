@@ -1,0 +1,45 @@
+.subckt kowl_bias IREF VG VCN VCP VBN VBP LIFT EN ENB VDD VSS
+
+* REPLICA
+* Two ladder units in series with their drain held at the ladder's output level by MNRC, so that the
+* ladder copies IREF without the drain dependence of a plain diode.
+Xrep1 rd VG rm VSS sg13_lv_nmos w=14.4u l=8u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ ladder unit
+Xrep2 rm VG LIFT VSS sg13_lv_nmos w=14.4u l=8u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ ladder unit
+Xrepc IREF VCN rd VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ alike MND, same current density
+Xrvg IREF VG VSS rppd w=1u l=2u $ keeps the pin capacitance off the gate bus
+
+* LIFT
+* 20 uA of ladder and replica plus 1 uA of master give 0.13 V, flat over temperature.
+Xrlift LIFT VSS VSS rppd w=1u l=23.6u
+Xclift LIFT VSS cap_cmim w=10u l=10u $ holds LIFT through code steps
+
+* MASTER 1 UA
+* Two narrow units in series at the ladder's current density, so the bias currents track IREF.
+Xma1 mad VG mam VSS sg13_lv_nmos w=1.44u l=8u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u $ one tenth of a unit
+Xma2 mam VG LIFT VSS sg13_lv_nmos w=1.44u l=8u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+Xmae VBP EN mad VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ power-down switch
+Xmap VBP VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ VBP diode, 1 uA
+Xmaq VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls VBP up when off
+
+* VBN
+Xbnp VBN VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xbnd VBN VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VBN diode, 1 uA
+Xbnq VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls VBN down when off
+
+* VCN
+* The sensor is four units wide at a small current with its gate at VG, so its source sits a few Ut above the
+* ladder's pinch-off voltage at every corner and temperature. MNR then adds the gate-source voltage of MND.
+Xsen VDD VG VXR VSS sg13_lv_nmos w=57.6u l=8u ng=8 as=13.1p ad=10.94p ps=75.64u pd=60.64u $ 0.5 uA, near weak inversion
+Xsnk VXR VBN VSS VSS sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 1.5 uA, sensor takes 0.5
+Xcnp VCN VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA into MNR
+Xmnr VCN VCN VXR VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ MND at 1.2 times its density
+Xcnq VCN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ turns MND off when off
+
+* VCP
+* A PMOS diode at about 46 times the cascodes' full-scale density puts VCP some 0.12 V below what the
+* cascodes need, which is left across Min and Mout.
+Xcpd VCP VCP VDD VDD sg13_lv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ density about 46 times Moutc
+Xcpn VCP VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA
+Xcpq VCP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascodes off when off
+
+.ends kowl_bias

@@ -1,0 +1,37 @@
+.subckt kowl_mirror GC IOUTL DUMPL IOUT VCN VCP VBN EN ENB VDD VSS
+
+* OUTPUT CASCODES
+* MNC and MND are alike and near weak inversion, so DUMPL moves little while MND spans 5 to 15 uA.
+Xmnc MI GC IOUTL VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ 1 to 10.8 uA
+Xmnd PD VCN DUMPL VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ alike MNC
+
+* BLEED AND KEEP-ALIVE
+Xbl1 DUMPL VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bleed, 5 x 1 uA
+Xbl2 DUMPL VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbl3 DUMPL VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbl4 DUMPL VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbl5 DUMPL VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xka IOUTL VBN VSS VSS sg13_lv_nmos w=2.5u l=10u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ keep-alive, 1 uA, 25 um2 for matching
+* The mirror carries the keep-alive, and a copy of it is taken back out at XO, so Moutc delivers only the
+* ladder current. Returning it into MI fails hot, where MI rises to within 0.1 V of VDD at code 0.
+Xkr KN VBN VSS VSS sg13_lv_nmos w=2.5u l=10u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ alike Xka
+Xkc XO VCN KN VSS sg13_lv_nmos w=4.8u l=1u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ MND at a tenth, holds KN at VX like IOUTL
+
+* PMOS MIRROR
+* Wide and short so that Mout and Moutc together saturate within 0.3 V at 10 uA, -40 C.
+Xmin XI MI VDD VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ i_f about 4 at 10 uA
+Xminc MI VCP XI VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+Xmout XO MI VDD VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ alike Min
+Xmoutc IOUT VCP XO VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+Xmpd XD PD VDD VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ drawn like Min
+Xmpdc PD VCP XD VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+Xmiq MI EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off when off
+* Pulling XO to VSS reverse-biases Moutc, because two off PMOS in series still leak about 1 nA at 27 C.
+Xxoq XO ENB VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L, so it leaks little into XO while EN is high
+Xpdq PD EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* WIRE LOADS
+Xwmi MI VSS cparasitic c=40f
+Xwiout IOUT VSS cparasitic c=40f
+
+.ends kowl_mirror

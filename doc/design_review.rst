@@ -1,0 +1,117 @@
+Plan review
+===========
+
+The plan was reviewed before any circuit existed, by reading and hand
+calculation, and later read again for cases that the rows could miss. Each
+finding below was fixed in the plan or in the design. "Covered by" names the
+test or run that shows the fix; where that run is not yet part of CI, it says
+so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Unit length near the threshold peak (below 1 um): the kit's fixed 4 nm
+       width and 2 nm length spreads alone give about 0.1 LSB of DNL sigma,
+       and the worst of 30 samples lands near 1.5 LSB.
+     - blocks dnl_mismatch
+     - Unit length from the inversion level and area (8 um), never from the
+       threshold peak. The predictor carries the width and length spread
+       terms.
+     - tests/test_uicm.py and tests/test_predictor.py, the dnl_mismatch and
+       inl_mismatch rows, and the predicted against simulated sigma in
+       doc/notes.rst.
+   * - DR-2
+     - Every steering drain sits at VX while the sources differ by about
+       5 Ut, so the drain dependence of the units favours the MSB branch
+       (0.4 to 0.8 LSB at i_f 15).
+     - blocks dnl
+     - Budget line of 0.15 LSB. L and i_f chosen from a ladder run without
+       mismatch at the corners and temperature ends: L = 8 um, i_f = 60.
+     - benches/blocks/ladder_sweep.py (figures in doc/notes.rst), and the dnl
+       row.
+   * - DR-3
+     - At 125 C the ladder leaves saturation when VX - LIFT is fixed, so it
+       carries 2.7% less and bows INL.
+     - erodes gain_error, dnl
+     - LIFT from a resistor, flat over temperature. VCN derived from a
+       pinch-off sensor at VG, so VX - LIFT grows with Ut. A 5 uA bleed
+       through MND keeps the VX code span small.
+     - benches/blocks/bias.sp prints VX - LIFT and the VX code span at
+       -40 C and 125 C; the gain_error and dnl rows.
+   * - DR-4
+     - At code 0 MNC carries only leakage, so the loop has almost no phase
+       margin and IOUTL relaxes over milliseconds.
+     - blocks phase_margin, node_match, settling
+     - A 1 uA keep-alive sunk at IOUTL and returned into MI by a copy of the
+       same NMOS current, so the mirror does not carry it. The stability
+       bench runs codes 0, 1, 32 and 63; the settling run holds code 0 for
+       10 us.
+     - phase_margin, settling and node_match rows.
+   * - DR-5
+     - The steering gates that turn on at a code step draw their charge from
+       VG, which dips and cuts the ladder current for 1.5 to 2 us.
+     - erodes settling
+     - Settling budget carries the kick. Unit gate area is bounded by
+       settling as well as by mismatch.
+     - settling bench, which prints vg_dip_mv beside settle_us.
+   * - DR-6
+     - With the OTA inputs swapped the operating point can land where a
+       phase-margin script reads 245 or 65 degrees, or on a latched point
+       with no unity crossing that voids the run.
+     - blocks the fault check
+     - model/loopgain.py prints pm_deg = -180 whenever the low-frequency loop
+       gain is not positive or never crosses unity.
+     - tests/test_loopgain.py (inverted sign, gain below one). The planted
+       fault is not built yet.
+   * - DR-7
+     - Widening one unit of bit 4 by 10% moves the MSB step by -1.47 to
+       +0.31 LSB depending on the unit, so two choices never fail the row.
+     - blocks the fault check
+     - The planted fault widens the series unit from n5 to n4.
+     - Not built yet (listed in signoff/pending).
+   * - DR-8
+     - Against code/64 of the nominal IREF, 0.5 LSB at code 63 is 0.79%,
+       below the plan's own gain budget. With EN low or without a
+       keep-alive, IOUTL cannot settle.
+     - blocks function_typical, function, node_match
+     - error_lsb is taken against a line through the origin and the
+       measured code-63 current (so gain is excluded, an offset is not);
+       node_difference_mv is taken over settled steps with EN high.
+     - tests/test_function_check.py and the function rows.
+   * - Smaller
+     - IOUT under 1 nA with EN low fails at ff and 125 C, where the off output
+       devices leak.
+     - minor
+     - The 1 nA and 1 uA power-down limits hold at 27 C; the hot figure is
+       given in the datasheet.
+     - function bench power-down steps.
+   * - Smaller
+     - The leakage criterion was conservative (1% spread of the off shares is
+       0.64 LSB at the MSB step, not 1 LSB).
+     - minor
+     - The 0.05% budget for an off unit stands.
+     - linearity bench at fast_1p32V_125C.
+   * - Offset
+     - Without the keep-alive return, code 0 gives 1 uA (6.4 LSB) and code 63
+       gives 10.84 uA, yet the end-point gain, DNL and INL hide it.
+     - blocks gain_error, function
+     - gain_error_pct is taken from IOUT at code 63 with nothing subtracted,
+       and the function reference line starts at zero current.
+     - tests/test_linearity.py and tests/test_function_check.py (a 1 uA
+       offset must show).
+   * - Enable
+     - A DAC that ignores EN (about 29 uA from VDD with EN low) passed every
+       row, and EN never fell after operation.
+     - blocks function
+     - The walk ends with EN falling while D is 63, and error_lsb is printed
+       as a failing value when a settled EN-low step exceeds the power-down
+       limits.
+     - tests/test_function_check.py (a DAC that ignores EN must fail) and
+       the function rows.

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+
+import argparse
+
+import numpy as np
+
+import wrdata
+
+CODES = 64
+
+
+def figures(iout, iref):
+    lsb = (iout[-1] - iout[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise wrdata.InputError(f"full scale is not positive (I63 - I0 is {iout[-1] - iout[0]:.4g} A)")
+    if not iref[-1] > 0:
+        raise wrdata.InputError(f"IREF at code 63 is not positive ({iref[-1]:.4g} A)")
+
+    codes = np.arange(CODES)
+    dnl = np.diff(iout) / lsb - 1
+    inl = (iout - iout[0]) / lsb - codes
+    dnl_code = int(np.argmax(np.abs(dnl))) + 1
+    inl_code = int(np.argmax(np.abs(inl)))
+    gain = iout[-1] / ((CODES - 1) / CODES * iref[-1]) - 1
+
+    results = {
+        "dnl_lsb": abs(dnl[dnl_code - 1]),
+        "inl_lsb": abs(inl[inl_code]),
+        "gain_error_pct": abs(gain) * 100,
+        "iout0_na": iout[0] * 1e9,
+        "lsb_na": lsb * 1e9,
+    }
+    notes = [
+        f"worst DNL {dnl[dnl_code - 1]:+.4f} LSB at code {dnl_code}",
+        f"worst INL {inl[inl_code]:+.4f} LSB at code {inl_code}",
+    ]
+    return results, notes
+
+
+def measure(path):
+    codes, values = wrdata.read(path, 2)
+    if len(codes) != CODES:
+        raise wrdata.InputError(f"{path}: {len(codes)} codes, expected {CODES}")
+    if np.any(np.abs(codes - np.arange(CODES)) > 1e-6):
+        raise wrdata.InputError(f"{path}: scale is not the codes 0 to {CODES - 1} in order")
+    return figures(values[:, 0], values[:, 1])
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="End-point DNL and INL in LSB of the measured full scale over 63, and gain error of "
+        "IOUT at code 63 (offset included) against 63/64 of the IREF pin current at that code."
+    )
+    parser.add_argument("path", help="output of 'wrdata FILE iout iref' over the codes 0 to 63, currents in A")
+    arguments = parser.parse_args()
+    wrdata.run(lambda: measure(arguments.path))
+
+
+if __name__ == "__main__":
+    main()

@@ -11,11 +11,13 @@ Xbl2 DUMPL VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 Xbl3 DUMPL VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xbl4 DUMPL VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xbl5 DUMPL VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xka IOUTL VBN VSS VSS sg13_lv_nmos w=2.5u l=10u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ keep-alive, 1 uA, 25 um2 for matching
+Xka IOUTL VBN VSS VSS sg13_lv_nmos w=2.5u l=20u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ keep-alive, 0.5 uA, long for matching
 * The mirror carries the keep-alive, and a copy of it is taken back out at XO, so Moutc delivers only the
 * ladder current. Returning it into MI fails hot, where MI rises to within 0.1 V of VDD at code 0.
-Xkr KN VBN VSS VSS sg13_lv_nmos w=2.5u l=10u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ alike Xka
-Xkc XO VCN KN VSS sg13_lv_nmos w=4.8u l=1u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ MND at a tenth, holds KN at VX like IOUTL
+* Where the copy exceeds the keep-alive, IOUT clips at code 0 and code 1 loses the difference, so the
+* keep-alive is kept small and its two devices long.
+Xkr KN VBN VSS VSS sg13_lv_nmos w=2.5u l=20u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ alike Xka
+Xkc XO VCN KN VSS sg13_lv_nmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ MND's density, holds KN at VX like IOUTL
 
 * PMOS MIRROR
 * Wide and short so that Mout and Moutc together saturate within 0.3 V at 10 uA, -40 C.

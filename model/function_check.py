@@ -7,9 +7,10 @@ import numpy as np
 
 import wrdata
 
-# Power-down limits above 27 C, placeholders until the hot corner has been simulated
-HOT_IOUT_OFF_A = 100e-9
-HOT_IDD_OFF_A = 10e-6
+# POWER-DOWN LIMITS
+# Above 27 C the off output devices leak, so the datasheet states 20 nA and 5 uA there.
+HOT_IOUT_OFF_A = 20e-9
+HOT_IDD_OFF_A = 5e-6
 
 COLD_IOUT_OFF_A = 1e-9
 COLD_IDD_OFF_A = 1e-6

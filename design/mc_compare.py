@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Spread of DNL and INL over the samples of a linearity mismatch run, beside the UICM prediction."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import predictor
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import linearity  # noqa: E402
+import wrdata  # noqa: E402
+
+CODES = 64
+
+
+def sample_curves(paths):
+    if len(paths) < 3:
+        raise ValueError(f"{len(paths)} samples, at least 3 are needed for a spread")
+    dnl, inl = [], []
+    for path in paths:
+        codes, values = wrdata.read(path, 2)
+        if len(codes) != CODES:
+            raise ValueError(f"{path}: {len(codes)} codes, expected {CODES}")
+        iout = values[:, 0]
+        lsb = (iout[-1] - iout[0]) / (CODES - 1)
+        if not lsb > 0:
+            raise ValueError(f"{path}: full scale is not positive")
+        dnl.append(np.diff(iout) / lsb - 1)
+        inl.append((iout - iout[0]) / lsb - np.arange(CODES))
+    return np.array(dnl), np.array(inl)
+
+
+def compare(paths, l_um, inversion):
+    dnl, inl = sample_curves(paths)
+    result = predictor.predict(l_um, inversion)
+    msb = CODES // 2
+    worst = [linearity.figures(*wrdata.read(path, 2)[1].T)[0] for path in paths]
+    return {
+        "samples": len(paths),
+        "sigma_dnl_msb_lsb": float(np.std(dnl[:, msb - 1], ddof=1)),
+        "mean_dnl_msb_lsb": float(np.mean(dnl[:, msb - 1])),
+        "sigma_inl_worst_lsb": float(np.max(np.std(inl, axis=0, ddof=1))),
+        "worst_dnl_lsb": max(item["dnl_lsb"] for item in worst),
+        "worst_inl_lsb": max(item["inl_lsb"] for item in worst),
+        "predicted_sigma_dnl_msb_lsb": result["sigma_dnl_msb_lsb"],
+        "predicted_sigma_inl_lsb": result["sigma_inl_lsb"],
+        "unit_w_um": result["w_um"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="folder of the run's samples, each holding lin.dat")
+    parser.add_argument("--length", type=float, default=8.0, help="unit L in um")
+    parser.add_argument("--inversion", type=float, default=54.3, help="i_f of the drawn unit (W 14.4 um)")
+    args = parser.parse_args(argv)
+    paths = sorted(Path(args.run).glob("*sample_*/lin.dat"))
+    try:
+        figures = compare(paths, args.length, args.inversion)
+    except (ValueError, wrdata.InputError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

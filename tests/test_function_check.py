@@ -119,9 +119,14 @@ def test_iout_leak_limit_follows_temperature(tmp_path, temp, failing):
 
 
 def test_idd_leak_limit_when_hot(tmp_path):
-    figures, notes = check(tmp_path, plan(), temp=125, idd_off=12e-6)
+    figures, notes = check(tmp_path, plan(), temp=125, idd_off=6e-6)
     assert figures["error_lsb"] == 99
-    assert any("10 uA" in note for note in notes)
+    assert any("5 uA" in note for note in notes)
+
+
+def test_hot_leak_within_limit(tmp_path):
+    figures, _ = check(tmp_path, plan(), temp=125, iout_off=15e-9, idd_off=4e-6)
+    assert figures["error_lsb"] < 1
 
 
 def test_worst_leak_in_either_order(tmp_path):

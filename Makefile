@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 LADDER_UNIT := --width 14.4 --length 8 --fingers 2
 
-.PHONY: all netlists check-netlists main test pytest signoff ladder-sweep lock clean
+.PHONY: all netlists check-netlists main test pytest signoff ladder-sweep mismatch-compare plots lock clean
 
 all: netlists
 
@@ -46,6 +46,13 @@ signoff: netlists
 ladder-sweep:
 	$(PYTHON) benches/blocks/ladder_sweep.py --lengths 4,6,8,10 --inversions 15,30,60 \
 	  --cases typ,slow_cold,fast_hot,typ_cold,typ_hot --jobs $(JOBS)
+
+mismatch-compare:
+	$(PYTHON) design/mc_compare.py build/signoff/kowl/spec/linearity
+
+# Datasheet curves from the last signoff run; needs matplotlib.
+plots:
+	$(PYTHON) doc/plots.py build/signoff/kowl/spec
 
 lock:
 	signoff lock

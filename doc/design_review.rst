@@ -49,10 +49,10 @@ so.
      - At code 0 MNC carries only leakage, so the loop has almost no phase
        margin and IOUTL relaxes over milliseconds.
      - blocks phase_margin, node_match, settling
-     - A 1 uA keep-alive sunk at IOUTL and returned into MI by a copy of the
-       same NMOS current, so the mirror does not carry it. The stability
-       bench runs codes 0, 1, 32 and 63; the settling run holds code 0 for
-       10 us.
+     - A keep-alive sunk at IOUTL. The plan returned it into MI, which
+       starved at ff and 125 C, so the design takes a matched copy back out
+       at XO after the mirror (0.5 uA, see the design notes). The stability bench
+       runs codes 0, 1, 32 and 63; the settling run holds code 0 for 10 us.
      - phase_margin, settling and node_match rows.
    * - DR-5
      - The steering gates that turn on at a code step draw their charge from

@@ -25,7 +25,7 @@ Length and inversion level (DR-2)
    ======  =====  ===================
 
    L = 8 um at i_f = 60 is the only choice of those three that holds the
-   plan's 0.15 LSB line in every case, so the unit is L = 8 um, two fingers,
+   architecture's 0.15 LSB budget in every case, so the unit is L = 8 um, two fingers,
    and its width sets i_f near 60 at 10 uA.
 
 Area (DR-1)
@@ -35,29 +35,51 @@ Area (DR-1)
    kit's mismatch is a pure threshold shift, so the B term comes out
    slightly negative and is kept as fitted), PMOS N_oi = 5.76e12 cm^-2;
    the implied A_VT is 3.91 mV um (NMOS) and 2.21 mV um (PMOS). At
-   L = 8 um and i_f = 60 the predictor gives a DNL sigma of 0.085 LSB at
-   the MSB step and an INL sigma of 0.049 LSB for the unit of 115 um^2 that
-   was drawn (W = 14.4 um); 74 um^2 would have met the plan's 0.10 LSB.
+   L = 8 um the drawn unit (W = 14.4 um, 115 um^2, i_f = 54) is predicted at
+   a DNL sigma of 0.084 LSB at the MSB step and an INL sigma of 0.048 LSB
+   (``python3 design/predictor.py --length 8 --inversion 54.3``); 81 um^2
+   would have met the 0.10 LSB budget of the architecture.
    The predictor's own check (``python3 design/ladder_mc.py``, 240 kit
    ladders at L = 8 um, i_f = 30) gave 0.0823 LSB against 0.0806 LSB
    predicted.
 
 Mismatch run of the whole DAC against the prediction
-   Run: ``signoff sim signoff/kowl.toml linearity --corner typ_1p20V_27C
-   --samples 30 --out build/sim_mc``, 30 samples with the tool's fixed
-   seeds, on the schematic (every device has mismatch, not the ladder
-   alone). See `Mismatch result`_ below.
+   See `Mismatch result`_ below.
 
 Bias levels (DR-3)
    Run: ``cd benches/blocks && ngspice -b bias.sp``. VX - LIFT is 0.243 to
    0.271 V at -40 C, 0.297 to 0.331 V at 25 C and 0.388 to 0.434 V at 125 C
-   over the codes, so it grows with temperature as the plan asks; the VX
+   over the codes, so it grows with temperature as the ladder's saturation
+   voltage does; the VX
    code span is 28 to 45 mV.
 
 Mismatch result
 ---------------
 
-RESULT_MC
+Run: ``signoff run signoff/kowl.toml`` (rows dnl_mismatch and
+inl_mismatch), 30 samples with the tool's fixed seeds at typ_1p20V_27C, on
+the schematic. Every device of the DAC has its mismatch, not the ladder
+alone. The spread over the samples was taken by
+``python3 design/mc_compare.py build/signoff/kowl/spec/linearity``:
+
+==============================  ==========  =========  =================
+Quantity                        Simulated   Predicted  Ratio
+==============================  ==========  =========  =================
+DNL sigma at the MSB step       0.092 LSB   0.084 LSB  1.09
+INL sigma, worst code (32)      0.091 LSB   0.048 LSB  1.89
+Worst DNL of 30 samples         0.225 LSB
+Worst INL of 30 samples         0.263 LSB
+==============================  ==========  =========  =================
+
+The DNL at the MSB step agrees with the prediction within the spread that 30
+samples leave on a sigma (-20% to +34% at 95% confidence), and so do the
+other major carries (0.056 against 0.055 LSB at code 16, 0.054 against
+0.053 LSB at code 48, 0.035 against 0.035 LSB at code 8). The INL does not: at code 32 it is twice the prediction, and only
+part of it follows the MSB step (correlation 0.81). The predictor holds the
+ladder units alone, while this run also mismatches the switches, the OTA,
+the keep-alive pair and the mirror. The ladder alone with mismatch has not
+been run for INL yet, so the cause is still open. The worst figures meet the
+rows (0.5 and 0.75 LSB) and the 0.25 LSB stretch on the schematic.
 
 Design failures
 ---------------
@@ -98,11 +120,35 @@ Design failures
    0.013 uA at typical and 0.73 uA at fast_1p32V_125C (function bench,
    schematic).
 
-5. Compliance at the typical and fast corners.
-   The compliance row is set at slow_1p08V_m40C alone, where the schematic
-   gives 0.151 LSB against 0.25. At typical it is 0.48 LSB and at
-   fast_1p32V_125C 0.83 LSB (``signoff sim signoff/kowl.toml compliance
-   --corner typ_1p20V_27C,fast_1p32V_125C --samples 0``): the cascoded PMOS
-   output's resistance falls with temperature and the output swing to
-   VDD - 0.3 V eats its cascode margin. No row is missed by this; the
-   datasheet states the figures.
+5. A dead zone at code 1 in the mismatch run, DNL -0.25 LSB.
+   Cause: with the keep-alive at 1 uA on 2.5 um / 10 um devices, the
+   keep-alive and its copy at XO differ by about 12 nA sigma at code 0 (both
+   devices and the mirror's own mismatch). Where the copy is larger, IOUT clips at
+   zero at code 0 and code 1 loses the difference. Five of 30 samples did
+   so, and the worst DNL of the run, 0.251 LSB, was one of them; the stretch
+   row missed by 0.001 LSB.
+   Fix: the keep-alive is 0.5 uA on 2.5 um / 20 um devices, which halves
+   the mirror's share and shrinks the devices' share. The code-0 spread fell
+   from 11.9 to 6.4 nA sigma and the worst DNL of the run is now at the MSB
+   step (0.225 LSB). The worst phase margin fell from 77.9 to 76.4 deg
+   (fast_1p32V_125C, code 1). Runs: ``signoff sim signoff/kowl.toml
+   linearity --corner typ_1p20V_27C --samples 30`` before and after.
+
+Observations for the next issue
+-------------------------------
+
+- Compliance away from the row's corner. The row is set at 1.08 V, slow,
+  -40 C, where the schematic gives 0.144 LSB. At typical the change over
+  0.3 V to VDD - 0.3 V is 0.46 LSB and at fast_1p32V_125C 0.79 LSB
+  (``signoff sim signoff/kowl.toml compliance --corner
+  typ_1p20V_27C,fast_1p32V_125C --samples 0``). IOUT is flat to
+  VDD - 0.34 V (typical) and VDD - 0.40 V (fast, 125 C), then Mout and
+  Moutc leave saturation, because their saturation voltage of about 4 Ut
+  each grows with temperature. A cascode bias that gives Mout no more than
+  it needs would recover part of it. The datasheet states the range.
+- One of the 30 mismatch samples (sample 21) reached its code-0 operating
+  point only through ngspice's transient fallback. Its figures are in line
+  with the others (DNL 0.035 LSB, gain error 0.06%), but nodesets on VG,
+  GC and MI would make the first point sure.
+- The code walk shows a glitch of 19 uA peak, about 5 ns above 11 uA, at
+  the 63 to 32 carry (function bench, typical). No row covers it.

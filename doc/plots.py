@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Datasheet curves from the run folders of signoff (schematic figures)."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import function_check  # noqa: E402
+import loopgain  # noqa: E402
+import wrdata  # noqa: E402
+
+CODES = 64
+TYPICAL = "typ_1p20V_27C"
+STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 100, "font.size": 9}
+
+
+def linearity_curves(path):
+    _, values = wrdata.read(path, 2)
+    iout = values[:, 0]
+    lsb = (iout[-1] - iout[0]) / (CODES - 1)
+    return np.diff(iout) / lsb - 1, (iout - iout[0]) / lsb - np.arange(CODES)
+
+
+# LINEARITY
+def plot_linearity(run, out):
+    folders = sorted((run / "linearity").glob(f"{TYPICAL}_sample_*"))
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True)
+    for folder in folders:
+        dnl, inl = linearity_curves(folder / "lin.dat")
+        top.plot(np.arange(1, CODES), dnl, color="0.75", linewidth=0.6)
+        bottom.plot(np.arange(CODES), inl, color="0.75", linewidth=0.6)
+    for name, color in ((TYPICAL, "k"), (f"{TYPICAL}_temp_125_vdd_1.32", "tab:red"),
+                        (f"{TYPICAL}_temp_-40_vdd_1.08", "tab:blue")):
+        path = run / "linearity" / name / "lin.dat"
+        if not path.exists():
+            continue
+        dnl, inl = linearity_curves(path)
+        label = "27 C, 1.20 V" if name == TYPICAL else name.split("_temp_")[1].replace("_vdd_", " C, ") + " V"
+        top.plot(np.arange(1, CODES), dnl, color=color, linewidth=1.0, label=label)
+        bottom.plot(np.arange(CODES), inl, color=color, linewidth=1.0)
+    top.set_ylabel("DNL (LSB)")
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("code")
+    top.set_title(f"Typical process, no mismatch (colours) and {len(folders)} mismatch samples (grey)")
+    top.legend(loc="lower right", fontsize=7)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "linearity.png")
+
+
+# SETTLING
+def plot_settling(run, out):
+    time, values = wrdata.read(run / "settling" / TYPICAL / "settle.dat", 2, strict=False, min_rows=10)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True)
+    top.plot(time * 1e6, values[:, 0] * 1e6, "k", linewidth=1.0)
+    bottom.plot(time * 1e6, values[:, 1], "tab:blue", linewidth=1.0)
+    top.set_ylabel("IOUT (uA)")
+    bottom.set_ylabel("VG (V)")
+    bottom.set_xlabel("time (us)")
+    top.set_title("Code 63 to 0 and back to 63, typical corner")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "settling.png")
+
+
+# LOOP GAIN
+def plot_loop_gain(run, out):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True)
+    for code in (0, 1, 32, 63):
+        frequency, values = wrdata.read(run / "stability" / TYPICAL / f"lg_{code}.dat", 8, min_rows=5)
+        drive, load, current = (values[:, 2 * k] + 1j * values[:, 2 * k + 1] for k in range(3))
+        gain = loopgain.loop_gain(drive, load, current)
+        top.semilogx(frequency, 20 * np.log10(np.abs(gain)), linewidth=1.0, label=f"code {code}")
+        bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), linewidth=1.0)
+    top.set_ylabel("loop gain (dB)")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    top.set_title("Output loop, typical corner")
+    top.legend(fontsize=7)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "loop_gain.png")
+
+
+# CODE WALK
+def plot_function(run, out):
+    path = run / "function" / TYPICAL / "func.dat"
+    time, values = wrdata.read(path, len(function_check.VECTORS), strict=False, min_rows=10)
+    figure, axis = plt.subplots()
+    axis.plot(time * 1e6, values[:, 0] * 1e6, "k", linewidth=1.0, label="IOUT (uA)")
+    axis.plot(time * 1e6, values[:, 3] * 5, "tab:orange", linewidth=0.8, label="EN (x5)")
+    axis.set_xlabel("time (us)")
+    axis.set_title("Code walk with enable, typical corner")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "function.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="the spec folder of a signoff run, e.g. build/signoff/kowl/spec")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    args = parser.parse_args()
+    args.out.mkdir(parents=True, exist_ok=True)
+    plt.rcParams.update(STYLE)
+    for plot in (plot_linearity, plot_settling, plot_loop_gain, plot_function):
+        plot(args.run, args.out)
+
+
+if __name__ == "__main__":
+    main()

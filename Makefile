@@ -37,6 +37,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
+	@echo "signoff/pending:"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \

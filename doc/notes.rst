@@ -146,9 +146,12 @@ Observations for the next issue
   Moutc leave saturation, because their saturation voltage of about 4 Ut
   each grows with temperature. A cascode bias that gives Mout no more than
   it needs would recover part of it. The datasheet states the range.
-- One of the 30 mismatch samples (sample 21) reached its code-0 operating
-  point only through ngspice's transient fallback. Its figures are in line
-  with the others (DNL 0.035 LSB, gain error 0.06%), but nodesets on VG,
-  GC and MI would make the first point sure.
+- In one of the 30 mismatch samples (sample 21) the DC sweep reached code
+  40 only through ngspice's transient fallback, and signoff notes it. The
+  same sample was run again outside signoff with the code bits ramped over
+  quarter-code steps, where no point needs the fallback: every code agrees
+  with the signoff run within 0.01 nA (6e-5 LSB). Raising itl2 to 400 also
+  removes the fallback but makes each linearity run four times slower
+  (221 s against 59 s), so the bench keeps the default.
 - The code walk shows a glitch of 19 uA peak, about 5 ns above 11 uA, at
   the 63 to 32 carry (function bench, typical). No row covers it.

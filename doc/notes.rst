@@ -75,10 +75,16 @@ The DNL at the MSB step agrees with the prediction within the spread that 30
 samples leave on a sigma (-20% to +34% at 95% confidence), and so do the
 other major carries (0.056 against 0.055 LSB at code 16, 0.054 against
 0.053 LSB at code 48, 0.035 against 0.035 LSB at code 8). The INL does not: at code 32 it is twice the prediction, and only
-part of it follows the MSB step (correlation 0.81). The predictor holds the
-ladder units alone, while this run also mismatches the switches, the OTA,
-the keep-alive pair and the mirror. The ladder alone with mismatch has not
-been run for INL yet, so the cause is still open. The worst figures meet the
+part of it follows the MSB step (correlation 0.81). The ladder alone does agree: the kit Monte Carlo of 240 ladders of the
+drawn unit (``python3 design/ladder_mc.py --length 8 --inversion 54.3``,
+outputs held at one ideal potential, replica without mismatch) gives
+0.088 LSB of DNL sigma at the MSB step and 0.049 LSB of INL sigma at code 32,
+against 0.084 and 0.048 LSB predicted. The excess INL therefore comes from
+the rest of the DAC or from the ladder's working point in it (LIFT, VX and
+the OTA holding the outputs). A fit of six bit weights and an offset to
+each sample leaves up to 0.11 LSB that no weight explains, against 0.035 LSB
+in the run without mismatch, so part of the excess is an interaction
+between codes and not a weight error. Its cause is not found yet. The worst figures meet the
 rows (0.5 and 0.75 LSB) and the 0.25 LSB stretch on the schematic.
 
 Design failures

@@ -10,7 +10,6 @@ import numpy as np
 import predictor
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import linearity  # noqa: E402
 import wrdata  # noqa: E402
 
 CODES = 64
@@ -37,14 +36,13 @@ def compare(paths, l_um, inversion):
     dnl, inl = sample_curves(paths)
     result = predictor.predict(l_um, inversion)
     msb = CODES // 2
-    worst = [linearity.figures(*wrdata.read(path, 2)[1].T)[0] for path in paths]
     return {
         "samples": len(paths),
         "sigma_dnl_msb_lsb": float(np.std(dnl[:, msb - 1], ddof=1)),
         "mean_dnl_msb_lsb": float(np.mean(dnl[:, msb - 1])),
         "sigma_inl_worst_lsb": float(np.max(np.std(inl, axis=0, ddof=1))),
-        "worst_dnl_lsb": max(item["dnl_lsb"] for item in worst),
-        "worst_inl_lsb": max(item["inl_lsb"] for item in worst),
+        "worst_dnl_lsb": float(np.max(np.abs(dnl))),
+        "worst_inl_lsb": float(np.max(np.abs(inl))),
         "predicted_sigma_dnl_msb_lsb": result["sigma_dnl_msb_lsb"],
         "predicted_sigma_inl_lsb": result["sigma_inl_lsb"],
         "unit_w_um": result["w_um"],

@@ -25,8 +25,8 @@ Length and inversion level (DR-2)
    ======  =====  ===================
 
    L = 8 um at i_f = 60 is the only choice of those three that holds the
-   architecture's 0.15 LSB budget in every case, so the unit is L = 8 um, two fingers,
-   and its width sets i_f near 60 at 10 uA.
+   architecture's 0.15 LSB budget in every case, so the unit is L = 8 um,
+   two fingers, and its width sets i_f near 60 at 10 uA.
 
 Area (DR-1)
    Run: ``python3 design/predictor.py`` with the fit of
@@ -50,8 +50,7 @@ Bias levels (DR-3)
    Run: ``cd benches/blocks && ngspice -b bias.sp``. VX - LIFT is 0.243 to
    0.271 V at -40 C, 0.297 to 0.331 V at 25 C and 0.388 to 0.434 V at 125 C
    over the codes, so it grows with temperature as the ladder's saturation
-   voltage does; the VX
-   code span is 28 to 45 mV.
+   voltage does. The VX code span is 28 to 45 mV.
 
 Mismatch result
 ---------------
@@ -73,19 +72,21 @@ Worst INL of 30 samples         0.263 LSB
 
 The DNL at the MSB step agrees with the prediction within the spread that 30
 samples leave on a sigma (-20% to +34% at 95% confidence), and so do the
-other major carries (0.056 against 0.055 LSB at code 16, 0.054 against
-0.053 LSB at code 48, 0.035 against 0.035 LSB at code 8). The INL does not: at code 32 it is twice the prediction, and only
-part of it follows the MSB step (correlation 0.81). The ladder alone does agree: the kit Monte Carlo of 240 ladders of the
-drawn unit (``python3 design/ladder_mc.py --length 8 --inversion 54.3``,
-outputs held at one ideal potential, replica without mismatch) gives
-0.088 LSB of DNL sigma at the MSB step and 0.049 LSB of INL sigma at code 32,
-against 0.084 and 0.048 LSB predicted. The excess INL therefore comes from
-the rest of the DAC or from the ladder's working point in it (LIFT, VX and
-the OTA holding the outputs). A fit of six bit weights and an offset to
-each sample leaves up to 0.11 LSB that no weight explains, against 0.035 LSB
-in the run without mismatch, so part of the excess is an interaction
-between codes and not a weight error. Its cause is not found yet. The worst figures meet the
-rows (0.5 and 0.75 LSB) and the 0.25 LSB stretch on the schematic.
+other major carries (0.056 against 0.055 LSB at code 16, 0.054 against 0.053
+LSB at code 48, 0.035 against 0.035 LSB at code 8). The INL does not: at
+code 32 it is twice the prediction, and only part of it follows the MSB step
+(correlation 0.81). The ladder alone does agree: the kit Monte Carlo of 240
+ladders of the drawn unit (``python3 design/ladder_mc.py --length 8
+--inversion 54.3``, outputs held at one ideal potential, replica without
+mismatch) gives 0.088 LSB of DNL sigma at the MSB step and 0.049 LSB of INL
+sigma at code 32, against 0.084 and 0.048 LSB predicted. The excess INL
+therefore comes from the rest of the DAC or from the ladder's working point
+in it (LIFT, VX and the OTA holding the outputs). A fit of six bit weights
+and an offset to each sample leaves up to 0.11 LSB that no weight explains,
+against 0.035 LSB in the run without mismatch, so part of the excess is an
+interaction between codes and not a weight error. Its cause is not found
+yet. The worst figures meet the rows (0.5 and 0.75 LSB) and the 0.25 LSB
+stretch on the schematic.
 
 Design failures
 ---------------
@@ -96,7 +97,7 @@ Design failures
    dependence at L = 8 um made the ladder carry less than IREF says.
    Fix: a cascoded replica; Xrepc holds the replica's drain at VX, so
    replica and ladder see the same drain voltage. Gain error at typical is
-   now 0.68% (linearity bench, schematic).
+   now 0.61% (signoff run, schematic).
 
 2. VX and the output cascode gate out of headroom at ss, 1.08 V, 125 C.
    Cause: MNC and MND were narrow, so their gate-source voltage left the
@@ -128,9 +129,9 @@ Design failures
 
 5. A dead zone at code 1 in the mismatch run, DNL -0.25 LSB.
    Cause: with the keep-alive at 1 uA on 2.5 um / 10 um devices, the
-   keep-alive and its copy at XO differ by about 12 nA sigma at code 0 (both
-   devices and the mirror's own mismatch). Where the copy is larger, IOUT clips at
-   zero at code 0 and code 1 loses the difference. Five of 30 samples did
+   keep-alive and its copy at XO differ by about 12 nA sigma at code 0
+   (both devices and the mirror's own mismatch). Where the copy is larger,
+   IOUT clips at zero at code 0 and code 1 loses the difference. Five of 30 samples did
    so, and the worst DNL of the run, 0.251 LSB, was one of them; the stretch
    row missed by 0.001 LSB.
    Fix: the keep-alive is 0.5 uA on 2.5 um / 20 um devices, which halves
@@ -140,8 +141,8 @@ Design failures
    (fast_1p32V_125C, code 1). Runs: ``signoff sim signoff/kowl.toml
    linearity --corner typ_1p20V_27C --samples 30`` before and after.
 
-Observations for the next issue
--------------------------------
+Open points
+-----------
 
 - Compliance away from the row's corner. The row is set at 1.08 V, slow,
   -40 C, where the schematic gives 0.144 LSB. At typical the change over

@@ -68,8 +68,8 @@ make main    # linearity bench at typical: prints dnl_lsb, inl_lsb and gain_erro
 
 `make test` checks that the generated netlists match their generators, runs
 the Python tests, and runs `signoff run` on every configuration in signoff/.
-One run of `.ci/run` on a clean clone with an empty HOME took 7 min 1 s on
-8 cores, of which the signoff run took 6 min 45 s.
+Two runs of `.ci/run` on a clean clone with an empty HOME took 7 min 1 s and
+8 min 5 s on 8 cores, of which the signoff run took 6 min 45 s and 7 min 52 s.
 
 Design runs that CI does not make are Makefile targets too: `make
 ladder-sweep` (the ladder alone over length and inversion level), and the

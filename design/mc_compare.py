@@ -10,9 +10,10 @@ import numpy as np
 import predictor
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import linearity  # noqa: E402
 import wrdata  # noqa: E402
 
-CODES = 64
+CODES = linearity.CODES
 
 
 def sample_curves(paths):
@@ -20,15 +21,9 @@ def sample_curves(paths):
         raise ValueError(f"{len(paths)} samples, at least 3 are needed for a spread")
     dnl, inl = [], []
     for path in paths:
-        codes, values = wrdata.read(path, 2)
-        if len(codes) != CODES:
-            raise ValueError(f"{path}: {len(codes)} codes, expected {CODES}")
-        iout = values[:, 0]
-        lsb = (iout[-1] - iout[0]) / (CODES - 1)
-        if not lsb > 0:
-            raise ValueError(f"{path}: full scale is not positive")
-        dnl.append(np.diff(iout) / lsb - 1)
-        inl.append((iout - iout[0]) / lsb - np.arange(CODES))
+        _, sample_dnl, sample_inl = linearity.curves(linearity.read_sweep(path)[0])
+        dnl.append(sample_dnl)
+        inl.append(sample_inl)
     return np.array(dnl), np.array(inl)
 
 

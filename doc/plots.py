@@ -15,19 +15,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import function_check  # noqa: E402
+import linearity  # noqa: E402
 import loopgain  # noqa: E402
 import wrdata  # noqa: E402
 
-CODES = 64
+CODES = linearity.CODES
 TYPICAL = "typ_1p20V_27C"
 STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 100, "font.size": 9}
 
 
 def linearity_curves(path):
-    _, values = wrdata.read(path, 2)
-    iout = values[:, 0]
-    lsb = (iout[-1] - iout[0]) / (CODES - 1)
-    return np.diff(iout) / lsb - 1, (iout - iout[0]) / lsb - np.arange(CODES)
+    _, dnl, inl = linearity.curves(linearity.read_sweep(path)[0])
+    return dnl, inl
 
 
 # LINEARITY
@@ -40,10 +39,7 @@ def plot_linearity(run, out):
         bottom.plot(np.arange(CODES), inl, color="0.75", linewidth=0.6)
     for name, color in ((TYPICAL, "k"), (f"{TYPICAL}_temp_125_vdd_1.32", "tab:red"),
                         (f"{TYPICAL}_temp_-40_vdd_1.08", "tab:blue")):
-        path = run / "linearity" / name / "lin.dat"
-        if not path.exists():
-            continue
-        dnl, inl = linearity_curves(path)
+        dnl, inl = linearity_curves(run / "linearity" / name / "lin.dat")
         label = "27 C, 1.20 V" if name == TYPICAL else name.split("_temp_")[1].replace("_vdd_", " C, ") + " V"
         top.plot(np.arange(1, CODES), dnl, color=color, linewidth=1.0, label=label)
         bottom.plot(np.arange(CODES), inl, color=color, linewidth=1.0)

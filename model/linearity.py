@@ -9,16 +9,19 @@ import wrdata
 CODES = 64
 
 
-def figures(iout, iref):
+def curves(iout):
+    """LSB, DNL of codes 1 to 63 and INL of codes 0 to 63, against the end-point line."""
     lsb = (iout[-1] - iout[0]) / (CODES - 1)
     if not lsb > 0:
         raise wrdata.InputError(f"full scale is not positive (I63 - I0 is {iout[-1] - iout[0]:.4g} A)")
+    return lsb, np.diff(iout) / lsb - 1, (iout - iout[0]) / lsb - np.arange(CODES)
+
+
+def figures(iout, iref):
+    lsb, dnl, inl = curves(iout)
     if not iref[-1] > 0:
         raise wrdata.InputError(f"IREF at code 63 is not positive ({iref[-1]:.4g} A)")
 
-    codes = np.arange(CODES)
-    dnl = np.diff(iout) / lsb - 1
-    inl = (iout - iout[0]) / lsb - codes
     dnl_code = int(np.argmax(np.abs(dnl))) + 1
     inl_code = int(np.argmax(np.abs(inl)))
     gain = iout[-1] / ((CODES - 1) / CODES * iref[-1]) - 1
@@ -37,13 +40,18 @@ def figures(iout, iref):
     return results, notes
 
 
-def measure(path):
+def read_sweep(path):
+    """IOUT and IREF of a sweep over the codes 0 to 63."""
     codes, values = wrdata.read(path, 2)
     if len(codes) != CODES:
         raise wrdata.InputError(f"{path}: {len(codes)} codes, expected {CODES}")
     if np.any(np.abs(codes - np.arange(CODES)) > 1e-6):
         raise wrdata.InputError(f"{path}: scale is not the codes 0 to {CODES - 1} in order")
-    return figures(values[:, 0], values[:, 1])
+    return values[:, 0], values[:, 1]
+
+
+def measure(path):
+    return figures(*read_sweep(path))
 
 
 def main():

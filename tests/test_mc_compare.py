@@ -44,7 +44,7 @@ def test_too_few_samples(tmp_path):
 def test_garbled_sample(tmp_path):
     paths = [write_sample(tmp_path / f"s_sample_{n}", 0.1) for n in range(3)]
     paths[1].write_text("not a number\n")
-    with pytest.raises(Exception):
+    with pytest.raises(mc_compare.wrdata.InputError):
         mc_compare.sample_curves(paths)
 
 

@@ -44,6 +44,10 @@ Xlogic d0 d1 d2 d3 d4 d5 en s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 enb vdd 0 
 Xladder vg s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 ioutl dumpl lift vdd 0 kowl_ladder
 Xota dumpl ioutl gc_drv vbn vbp en enb vdd 0 kowl_ota
 Xmirror gc ioutl dumpl iout vcn vcp vbn en enb vdd 0 kowl_mirror
+Xwvg vg 0 cparasitic c=30f
+Xwlift lift 0 cparasitic c=30f
+Xwioutl ioutl 0 cparasitic c=30f
+Xwdumpl dumpl 0 cparasitic c=30f
 
 * TIAN PROBE
 Vtian gc gc_drv dc 0 ac 1

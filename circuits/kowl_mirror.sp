@@ -2,7 +2,7 @@
 
 * OUTPUT CASCODES
 * MNC and MND are alike and near weak inversion, so DUMPL moves little while MND spans 5 to 15 uA.
-Xmnc MI GC IOUTL VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ 1 to 10.8 uA
+Xmnc MI GC IOUTL VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ 0.5 to 10.3 uA, keep-alive included
 Xmnd PD VCN DUMPL VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ alike MNC
 
 * BLEED AND KEEP-ALIVE

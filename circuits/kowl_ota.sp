@@ -45,5 +45,5 @@ XND1 CASN ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps
 XND2 GC ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ holds GC at VSS so MNC is off
 
 * COMPENSATION
-XCC GC VSS cap_cmim w=40u l=40u $ 2.4 pF, puts the loop crossover near 1.2 MHz, below the IOUTL pole at 1 uA in MNC
+XCC GC VSS cap_cmim w=40u l=40u $ 2.4 pF, puts the loop crossover near 1.2 MHz, below the IOUTL pole at code 0, where MNC carries the 0.5 uA keep-alive
 .ends kowl_ota

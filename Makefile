@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 LADDER_UNIT := --width 14.4 --length 8 --fingers 2
 
-.PHONY: all netlists check-netlists main test pytest signoff ladder-sweep mismatch-compare plots lock clean
+.PHONY: all netlists check-netlists main test pytest signoff ladder-sweep crossings mismatch-compare plots lock clean
 
 all: netlists
 
@@ -47,6 +47,10 @@ signoff: netlists
 ladder-sweep:
 	$(PYTHON) benches/blocks/ladder_sweep.py --lengths 4,6,8,10 --inversions 15,30,60 \
 	  --cases typ,slow_cold,fast_hot,typ_cold,typ_hot --jobs $(JOBS)
+
+# Block and loop benches at the crossings of the ranges; table in build/crossings/table.txt.
+crossings: netlists
+	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
 mismatch-compare:
 	$(PYTHON) design/mc_compare.py build/signoff/kowl/spec/linearity

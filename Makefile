@@ -2,9 +2,10 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
-LADDER_UNIT := --width 14.4 --length 8 --fingers 2
+# The kit's PCells need klayout's Python.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists check-netlists main test pytest signoff ladder-sweep crossings mismatch-compare plots lock clean
+.PHONY: all netlists check-netlists layout rules main test pytest signoff ladder-sweep crossings mismatch-compare plots lock clean
 
 all: netlists
 
@@ -12,7 +13,7 @@ all: netlists
 netlists: circuits/kowl_ladder.sp benches/function.sp
 
 circuits/kowl_ladder.sp: circuits/gen_ladder.py
-	$(PYTHON) circuits/gen_ladder.py $(LADDER_UNIT) -o $@
+	$(PYTHON) circuits/gen_ladder.py -o $@
 
 benches/function.sp: benches/gen_function.py
 	$(PYTHON) benches/gen_function.py
@@ -20,23 +21,30 @@ benches/function.sp: benches/gen_function.py
 # Regenerates the typed-out netlists into build/ and fails if the committed ones differ.
 check-netlists:
 	mkdir -p build/netlists
-	$(PYTHON) circuits/gen_ladder.py $(LADDER_UNIT) -o build/netlists/kowl_ladder.sp
+	$(PYTHON) circuits/gen_ladder.py -o build/netlists/kowl_ladder.sp
 	cmp build/netlists/kowl_ladder.sp circuits/kowl_ladder.sp
 	cp benches/function.sp build/netlists/function.committed.sp
 	$(PYTHON) benches/gen_function.py
 	cmp benches/function.sp build/netlists/function.committed.sp
+
+# LAYOUT
+layout:
+	$(KLAYOUT_PYTHON) layout/kowl_ladder.py
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/kowl_ladder.gds
 
 # MAIN JOB
 main: netlists
 	signoff sim signoff/kowl.toml linearity --corner typ_1p20V_27C --samples 0 --at temp=27 -j $(JOBS)
 
 # TESTS
-test: check-netlists pytest signoff
+test: check-netlists rules pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@echo "signoff/pending:"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

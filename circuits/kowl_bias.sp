@@ -6,7 +6,11 @@
 Xrep1 rd VG rm VSS sg13_lv_nmos w=14.4u l=8u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ ladder unit
 Xrep2 rm VG LIFT VSS sg13_lv_nmos w=14.4u l=8u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ ladder unit
 Xrepc IREF VCN rd VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ alike MND, same current density
-Xrvg IREF VG VSS rppd w=1u l=2u $ keeps the pin capacitance off the gate bus
+Xrvg IREF VG VSS rppd w=1u l=2u $ joins the pin to the gate bus, which is one node with it; about 0.6 kohm, small against the replica's 1/gm
+* While VCN is down (EN low, or VDD still rising) Xrpd carries IREF past the cascode into the replica, so the
+* pin and VG stay near their working level instead of charging above VDD. It needs no supply, since its
+* n-well is the pin, and it turns itself off once VCN rises about 0.11 V above VG.
+Xrpd rd VCN IREF IREF sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 10 uA near 0.1 V drop at VSG = VG
 
 * LIFT
 * 20 uA of ladder and replica plus 1 uA of master give 0.13 V, flat over temperature.

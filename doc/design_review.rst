@@ -68,8 +68,11 @@ so.
      - blocks the fault check
      - model/loopgain.py prints pm_deg = -180 whenever the low-frequency loop
        gain is not positive or never crosses unity.
-     - tests/test_loopgain.py (inverted sign, gain below one). The planted
-       fault is not built yet.
+     - tests/test_loopgain.py (inverted sign, gain below one), and the
+       fault ota_inputs_swapped of signoff/kowl.toml: pm_deg reads -180 at
+       all three corners with the pair's gates exchanged inside kowl_ota
+       (``signoff sim`` of the stability bench on a patched copy), so the
+       fault is caught by a printed value, not by a crash.
    * - DR-7
      - Widening one unit of bit 4 by 10% moves the MSB step by -1.47 to
        +0.31 LSB depending on the unit, so two choices never fail the row.
@@ -115,3 +118,62 @@ so.
        limits.
      - tests/test_function_check.py (a DAC that ignores EN must fail) and
        the function rows.
+
+Review of the first cut
+=======================
+
+The first cut, with every locked row but the model's met on the schematic,
+was reviewed for cases that those static rows let through (CR-1 to CR-6),
+and the plan of the repairs, the drawn ladder and the model was read once
+more (DR-9 to DR-13). Each case got the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-2
+     - The stability bench wires its own copy of the top, so the OTA's
+       inputs exchanged in circuits/kowl.sp still gave 78 to 81 deg
+       (typical, rerun here on a patched copy).
+     - blocks phase_margin
+     - A test holds the bench's block and route-load lines to kowl.sp,
+       allowing only the probe at GC. The planted OTA fault sits inside
+       kowl_ota, where every bench sees it. The exchange in kowl.sp itself
+       fails the function rows: IOUT stays at zero and the function
+       bench's measurement exits with an error, so function_typical,
+       function and node_match give no value and fail.
+     - tests/test_stability_wiring.py (an exchange, a changed load, a
+       missing and an extra instance must show); fault
+       ota_inputs_swapped.
+   * - CR-5
+     - Comments on Xmnc and XCC still gave the 1 uA keep-alive.
+     - minor
+     - Comments now give 0.5 to 10.3 uA in MNC and the code-0 pole at the
+       0.5 uA keep-alive.
+     - Read in circuits/kowl_mirror.sp and kowl_ota.sp.
+   * - DR-11
+     - No fault was planted in the logic.
+     - blocks the fault check
+     - S0 and SB0 exchanged at kowl_logic's outputs.
+     - Fault logic_bit0_swapped: function_typical reads 1.50 LSB at
+       typical on a patched copy (limit 0.5).
+   * - DR-12
+     - Without the ladder's wire loads the routes from the ladder to the
+       other blocks would carry no load.
+     - erodes phase_margin, settling
+     - 30 fF on each of VG, LIFT, IOUTL and DUMPL in kowl.sp (about 100 um
+       of Metal2 each), and the same lines in the stability bench.
+     - tests/test_stability_wiring.py holds the two alike; phase_margin
+       and settling rows with the ladder extracted.
+   * - DR-13
+     - Small GDS cases for the rule script would be committed GDS.
+     - against the specification
+     - tests/cases/rule_cases.py draws the cases into a temporary folder
+       at test time.
+     - tests/test_rules.py: a tie at 19 and 21 um, and a wide line at its
+       spacing and 10 nm under it on Metal1, Metal2 to 5 and TopMetal2.

@@ -6,7 +6,7 @@
 Xrep1 rd VG rm VSS sg13_lv_nmos w=14.4u l=8u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ ladder unit
 Xrep2 rm VG LIFT VSS sg13_lv_nmos w=14.4u l=8u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ ladder unit
 Xrepc IREF VCN rd VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ alike MND, same current density
-Xrvg IREF VG VSS rppd w=1u l=2u $ joins the pin to the gate bus, which is one node with it; about 0.6 kohm, small against the replica's 1/gm
+Xrvg IREF VG VSS rppd w=1u l=2u $ joins the pin to the gate bus (one node), 0.6 kohm against the replica's 1/gm of about 8 kohm
 * While VCN is down (EN low, or VDD still rising) Xrpd carries IREF past the cascode into the replica, so the
 * pin and VG stay near their working level instead of charging above VDD. It needs no supply, since its
 * n-well is the pin, and it turns itself off once VCN rises about 0.11 V above VG.

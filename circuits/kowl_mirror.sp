@@ -32,6 +32,12 @@ Xmiq MI EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 Xxoq XO ENB VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L, so it leaks little into XO while EN is high
 Xpdq PD EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* SUPPLY-STEP BALANCE
+* MI follows VDD, and its capacitance to VSS (MNC's drain and the wire, about 80 fF) takes C dVDD/dt out of
+* the mirror input, which Mout copies to IOUT. An equal capacitance from XO to VSS returns the same current
+* through Moutc, which cut the IOUT swing of a 0.24 V, 10 ns supply step from about 15 to 6 LSB.
+Xcxo XO VSS cap_cmim w=7.3u l=7.3u $ 80 fF
+
 * WIRE LOADS
 Xwmi MI VSS cparasitic c=40f
 Xwiout IOUT VSS cparasitic c=40f

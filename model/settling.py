@@ -13,24 +13,15 @@ CHECK_SPAN = 0.10   # share that must already sit within CHECK_LSB
 CHECK_LSB = 0.25
 
 
-def settle(time, iout, vg, edge):
-    if not time[0] < edge < time[-1]:
-        raise wrdata.InputError(f"edge at {edge:.4g} s is outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+def final_value(time, values, edge):
+    """Time-weighted mean over the last FINAL_SPAN of the record after the edge."""
     span = time[-1] - edge
+    return wrdata.window_mean(time, values, time[-1] - FINAL_SPAN * span, time[-1])
 
-    # FINAL VALUE
-    final = wrdata.window_mean(time, iout, time[-1] - FINAL_SPAN * span, time[-1])
-    if not final > 0:
-        raise wrdata.InputError(f"final IOUT is not positive ({final:.4g} A)")
-    lsb = final / FULL_SCALE_CODE
-    error = (iout - final) / lsb
-    after = time >= edge
 
-    before = np.interp(edge, time, iout)
-    if abs(before - final) <= BAND_LSB * lsb:
-        raise wrdata.InputError(f"IOUT at the edge is already within {BAND_LSB} LSB of its final value, no step found")
-
-    # RECORD LENGTH
+def check_length(time, error, edge):
+    """Raise unless the error, in LSB, ends inside the band and stays near zero over the last CHECK_SPAN."""
+    span = time[-1] - edge
     tail = time >= time[-1] - CHECK_SPAN * span
     if np.count_nonzero(tail) < 2:
         raise wrdata.InputError("too few samples at the end of the record to judge settling")
@@ -40,15 +31,39 @@ def settle(time, iout, vg, edge):
         raise wrdata.InputError(f"error is {np.max(np.abs(error[tail])):.3g} LSB in the last "
                                 f"{CHECK_SPAN:.0%} of the record, too short to judge settling")
 
-    # LAST EXIT FROM THE BAND
+
+def last_exit(time, error, edge):
+    """Time of the last crossing into the band after the edge, interpolated between samples."""
+    after = time >= edge
     outside = np.nonzero(after & (np.abs(error) > BAND_LSB))[0]
     if not outside.size:
-        settled = time[after][0]
-    else:
-        last = outside[-1]
-        target = np.sign(error[last]) * BAND_LSB
-        fraction = (error[last] - target) / (error[last] - error[last + 1])
-        settled = time[last] + fraction * (time[last + 1] - time[last])
+        return time[after][0]
+    last = outside[-1]
+    target = np.sign(error[last]) * BAND_LSB
+    fraction = (error[last] - target) / (error[last] - error[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last])
+
+
+def settle(time, iout, vg, edge, lsb=None):
+    if not time[0] < edge < time[-1]:
+        raise wrdata.InputError(f"edge at {edge:.4g} s is outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+    # FINAL VALUE
+    final = final_value(time, iout, edge)
+    if lsb is None:
+        if not final > 0:
+            raise wrdata.InputError(f"final IOUT is not positive ({final:.4g} A)")
+        lsb = final / FULL_SCALE_CODE
+    error = (iout - final) / lsb
+    after = time >= edge
+
+    before = np.interp(edge, time, iout)
+    if abs(before - final) <= BAND_LSB * lsb:
+        raise wrdata.InputError(f"IOUT at the edge is already within {BAND_LSB} LSB of its final value, no step found")
+
+    # RECORD LENGTH AND LAST EXIT FROM THE BAND
+    check_length(time, error, edge)
+    settled = last_exit(time, error, edge)
 
     # VG DIP
     vg_before = np.interp(edge, time, vg)

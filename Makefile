@@ -23,9 +23,8 @@ check-netlists:
 	mkdir -p build/netlists
 	$(PYTHON) circuits/gen_ladder.py -o build/netlists/kowl_ladder.sp
 	cmp build/netlists/kowl_ladder.sp circuits/kowl_ladder.sp
-	cp benches/function.sp build/netlists/function.committed.sp
-	$(PYTHON) benches/gen_function.py
-	cmp benches/function.sp build/netlists/function.committed.sp
+	$(PYTHON) benches/gen_function.py build/netlists/function.sp
+	cmp build/netlists/function.sp benches/function.sp
 
 # LAYOUT
 layout:

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Types out benches/function.sp, the whole-DAC code walk with its enable steps."""
 
+import sys
+
 STEP_US = 6.0
 LAST_STEP_US = 30.0
 EDGE_NS = 1.0
@@ -77,7 +79,7 @@ def main():
         ".endc",
         ".end",
     ]
-    with open("benches/function.sp", "w") as handle:
+    with open(sys.argv[1] if len(sys.argv) > 1 else "benches/function.sp", "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 

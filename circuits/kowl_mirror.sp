@@ -20,12 +20,15 @@ Xkr KN VBN VSS VSS sg13_lv_nmos w=2.5u l=20u ng=1 as=0.85p ad=0.85p ps=5.68u pd=
 Xkc XO VCN KN VSS sg13_lv_nmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ MND's density, holds KN at VX like IOUTL
 
 * PMOS MIRROR
-* Wide and short so that Mout and Moutc together saturate within 0.3 V at 10 uA, -40 C.
-Xmin XI MI VDD VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ i_f about 4 at 10 uA
+* Wide so that Mout and Moutc together saturate within 0.3 V at 10 uA, -40 C. Min and Mout have
+* four times the area of the cascodes at the same W/L. At 48/1 um their threshold mismatch bent INL (sigma
+* 0.09 LSB at code 32 against the ladder's own 0.05), because gm/ID changes over the codes. 192/1 um cured
+* that but raised the code-0 output at ff and 125 C from 16 to 82 nA.
+Xmin XI MI VDD VDD sg13_lv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ i_f about 4 at 10 uA, four times the cascodes' area
 Xminc MI VCP XI VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
-Xmout XO MI VDD VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ alike Min
+Xmout XO MI VDD VDD sg13_lv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ alike Min
 Xmoutc IOUT VCP XO VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
-Xmpd XD PD VDD VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ drawn like Min
+Xmpd XD PD VDD VDD sg13_lv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ drawn like Min
 Xmpdc PD VCP XD VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 Xmiq MI EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off when off
 * Pulling XO to VSS reverse-biases Moutc, because two off PMOS in series still leak about 1 nA at 27 C.

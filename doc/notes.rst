@@ -3,8 +3,11 @@ Design notes
 
 What was run, what it gave, and each design failure met on the way with its
 cause and fix. Every figure names the run that made it. "Schematic" means the
-hand-written subcircuits in circuits/ with the kit's models, no extraction;
-no layout exists yet, so no figure here is from an extracted netlist.
+hand-written subcircuits in circuits/ with the kit's models, no extraction.
+"Extracted ladder" means Magic's extraction of the drawn ladder (capacitance
+only) with every other block as its schematic, which is what every bench of
+signoff/kowl.toml simulates since the ladder was drawn. Figures of the first
+cut, taken before the ladder was drawn, say so.
 
 Choice of the unit
 ------------------
@@ -51,6 +54,56 @@ Bias levels (DR-3)
    0.271 V at -40 C, 0.297 to 0.331 V at 25 C and 0.388 to 0.434 V at 125 C
    over the codes, so it grows with temperature as the ladder's saturation
    voltage does. The VX code span is 28 to 45 mV.
+
+Ladder layout
+-------------
+
+``layout/kowl_ladder.py`` (``make layout``) draws the ladder from the sizes
+in ``circuits/gen_ladder.py``, so netlist and layout can't drift apart. The
+unit is the kit's two-finger nmos PCell (14.4/8 um), made once and placed 30
+times in two rows of 15 at an 18 um pitch, with a dummy at each row end.
+Each bit has its steering pair in one column and its series and shunt units
+in the column mirrored about the centre, and the two termination units sit
+in the centre column, so every bit's centroid is at the array's centre:
+
+========  ===============================================================
+Row A     dum std1 shu4 std0 shu5 std2 shu3 ter2 std3 shu2 std5 shu0 std4 shu1 dum
+Channel   17 Metal2 straps, IOUTL to DUMPL
+Row B     dum sti1 ser4 sti0 ser5 sti2 ser3 ter1 sti3 ser2 sti5 ser0 sti4 ser1 dum
+Switches  six blocks of six devices under the steering columns, with the S and SB pins
+========  ===============================================================
+
+Row A is row B turned by 180 degrees. The unit is symmetric, so every device
+keeps the same orientation and the same neighbours. Each slot leaves room
+for a unit 10% wider.
+
+- Substrate ties: a P+ tie row runs along the outer side of each row, and
+  the two are joined in Metal1 at both ends. The farthest N+ area is 8.7 um
+  from a tie (``make rules``), against 20 um for LU.b.
+- Straps: IOUTL, DUMPL, LIFT and VG are Metal2 straps 0.6 um wide, the
+  internal nodes 0.3 um, all spaced 0.36 um (0.24 um is needed beside
+  Metal2 wider than 0.39 um). No strap carries more than 10 uA, so the
+  width is set by a drop under 0.5 mV along the array, not by current
+  density. The steering gates are reached through Metal3.
+- ``signoff run signoff/kowl_ladder.toml``: area 11,680 um2 (272.3 by
+  42.9 um), DRC zero errors, LVS matched, 773 fF of extracted wiring (VG
+  306 fF, IOUTL 26, DUMPL 42, LIFT 4, internal nodes 10 to 51 fF, against
+  the first cut's estimate of 120 fF on VG and 60 fF on the others). On the
+  extracted ladder alone, outputs at 0.45 V, ladder_dnl is 0.082 LSB at
+  typical, 0.188 LSB slow and 0.114 LSB fast, against 0.5. The schematic
+  gives the same figures to 1e-5 LSB, as a DC sweep with capacitance-only
+  extraction should. The whole run takes about 30 s.
+- ``layout/rules.py`` is stricter than the kit's deck on LU.b: it asks every
+  part of every N+ area outside NWell to be in reach, where the deck flags
+  only transistor areas with no part in reach. It measures spacing between
+  separate shapes only, not notches within one shape, and refuses slanted
+  edges. On its test cases the kit's deck agrees with it (M1.e, M2.e, M1.f
+  and TM2.bR fire on the cases 10 nm under the rule and nothing fires at
+  it).
+- With the series unit of bit 4 widened 10% in the layout script and the
+  generator alike (a scratch copy), DRC and LVS stayed clean, the
+  extraction held the 7.92 um fingers and ladder_dnl rose to 1.54 to 1.65
+  LSB, so the next planted fault reaches the row through the layout.
 
 Mismatch result
 ---------------

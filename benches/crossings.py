@@ -62,18 +62,19 @@ def block_deck(text, process, passives, vdd, temp):
     return text.replace("../../circuits/", f"{ROOT}/circuits/")
 
 
-def row_deck(text, process, passives, vdd, temp):
+def row_deck(text, process, passives, vdd, temp, options):
     title, _, body = text.partition("\n")
     body = body.replace("../circuits/", f"{ROOT}/circuits/")
-    return f"{title}\n{model_lines(process, passives, vdd, temp)}{body}"
+    return f"{title}\n{model_lines(process, passives, vdd, temp)}.option {options}\n{body}"
 
 
-def post_command(config, bench):
+def bench_entry(config, bench):
+    """Deck, post script and simulator options of a bench in a sign-off configuration."""
     with open(ROOT / config, "rb") as handle:
-        entries = tomllib.load(handle).get("bench", [])
-    for entry in entries:
+        settings = tomllib.load(handle)
+    for entry in settings.get("bench", []):
         if entry["name"] == bench:
-            return entry["deck"], entry.get("post")
+            return entry["deck"], entry.get("post"), settings.get("spice", {}).get("options", "")
     raise SystemExit(f"crossings: no bench {bench} in {config}")
 
 
@@ -88,9 +89,9 @@ def run(crossing, bench, out):
         deck, post = BLOCK_BENCHES[bench], None
         text = block_deck((ROOT / deck).read_text(), process, passives, vdd, temp)
     else:
-        deck, post = post_command(ROW_BENCHES[bench], bench)
-        text = row_deck((ROOT / deck).read_text(), process, passives, vdd, temp)
-        text = text.replace(".control", ".control\nset num_threads=1", 1)
+        deck, post, options = bench_entry(ROW_BENCHES[bench], bench)
+        text = row_deck((ROOT / deck).read_text(), process, passives, vdd, temp, options)
+        text = text.replace(".control", ".control\nset num_threads=1\nset numdgt=10", 1)
     (work / "run.sp").write_text(text)
 
     env = dict(os.environ, PDK="ihp-sg13g2", SIGNOFF_DIR=str(work))

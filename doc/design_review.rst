@@ -150,6 +150,57 @@ more (DR-9 to DR-13). Each case got the shortest run that shows it.
      - tests/test_stability_wiring.py (an exchange, a changed load, a
        missing and an extra instance must show); fault
        ota_inputs_swapped.
+   * - CR-3
+     - Every code step dips VG by 100 to 130 mV, because the steering gates
+       that turn on take their charge from the VG bus, and the 31 to 32
+       carry moves IOUT 8 LSB the wrong way first (typical).
+     - erodes settling
+     - The major carries 31 to 32, 32 to 31 and 63 to 32 are settling rows
+       of our own (5 us). Switch sizes from 0.5/0.13 to 0.3/8 um change
+       how fast the charge is drawn, not how much, and an off level at LIFT
+       halves the dip but not the wrong-way move, so the switches are
+       unchanged. Charge sharing within a pair needs new control lines and
+       timing from the logic and was not built.
+     - Carries bench: rows settling_carry_63_32, settling_carry_32_31 and
+       settling_carry_31_32 at every corner; glitch peak, wrong-way move,
+       impulse and VG dip printed for the datasheet.
+   * - CR-4
+     - A 0.24 V, 10 ns supply step moved IOUT by about 15 LSB at code 63.
+     - datasheet
+     - MI follows VDD and its capacitance to VSS takes C dVDD/dt out of the
+       mirror input. 80 fF from XO to VSS returns the same current through
+       Moutc and cuts the swing to about 6 LSB. The rest is the loop
+       settling after DUMPL moves, about 0.1 to 0.2 us.
+     - Droop bench at every corner (printed, no row).
+   * - CR-6
+     - INL sigma at code 32 was twice the ladder's own (0.091 against 0.049
+       LSB), and the stretch row missed on another draw of samples.
+     - erodes inl_mismatch, stretch
+     - A current probe between the ladder and IOUTL in a scratch copy
+       showed the ladder's own INL sigma at 0.052 LSB in the same samples,
+       so the excess lies in the output mirror: the threshold mismatch of
+       Min and Mout scales IOUT by a share that follows gm/ID, which
+       changes over the codes. Min, Mout and MPD now have four times the
+       area (96/2 um) at the same W/L.
+     - dnl_mismatch and inl_mismatch rows; the second draw of samples in
+       the design notes.
+   * - DR-9
+     - A widened bit-4 unit in the netlist alone would not reach a drawn
+       ladder, since every bench simulates the extraction.
+     - blocks the fault check
+     - The layout script and the netlist generator take their unit sizes
+       from one place, and each unit's slot leaves room for a unit 10%
+       wider; the widening is a one-line change in each. Tried once in a
+       scratch copy: DRC and LVS clean, the extraction held 7.92 um
+       fingers, ladder_dnl 1.54 to 1.65 LSB.
+     - The planted fault itself comes with the model and is listed in
+       signoff/pending.
+   * - DR-10
+     - model_agreement alone can't tell a model that ignores its block
+       runs.
+     - erodes model_agreement
+     - The bit-4 fault's second entry fails the model's own DNL row.
+     - Not built yet (the model is listed in signoff/pending).
    * - CR-5
      - Comments on Xmnc and XCC still gave the 1 uA keep-alive.
      - minor

@@ -8,10 +8,14 @@ MOST-only current division technique"), and code/64 of it is sourced from
 IOUT. It runs from one supply of 1.08 to 1.32 V over -40 to 125 C and uses
 sg13_lv devices only.
 
-Every figure below comes from the schematic (the hand-written subcircuits with
-junction areas and estimated wire loads, no extraction) in the run
-``signoff run signoff/kowl.toml`` unless another run is named. No layout is
-drawn yet and the Verilog-A model is not built yet.
+Every figure below comes from the first cut's schematic (the hand-written
+subcircuits with junction areas and estimated wire loads, no extraction) in
+the run ``signoff run signoff/kowl.toml`` unless another run is named. Since
+then the ladder has been drawn and every bench simulates its extraction, the
+output mirror has grown to 96/2 um, and the steering waits for the output
+loop after enable and power-up; the current figures of those runs are in
+README.md and doc/notes.rst, and this datasheet is still to be brought up to
+them. The Verilog-A model is not built yet.
 
 Ports
 -----

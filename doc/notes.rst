@@ -108,10 +108,9 @@ for a unit 10% wider.
 Mismatch result
 ---------------
 
-Run: ``signoff run signoff/kowl.toml`` (rows dnl_mismatch and
-inl_mismatch), 30 samples with the tool's fixed seeds at typ_1p20V_27C, on
-the schematic. Every device of the DAC has its mismatch, not the ladder
-alone. The spread over the samples was taken by
+First cut, schematic ladder: ``signoff run signoff/kowl.toml`` (rows
+dnl_mismatch and inl_mismatch), 30 samples with the tool's fixed seeds at
+typ_1p20V_27C, every device of the DAC mismatched, spread taken by
 ``python3 design/mc_compare.py build/signoff/kowl/spec/linearity``:
 
 ==============================  ==========  =========  =================
@@ -123,23 +122,62 @@ Worst DNL of 30 samples         0.225 LSB
 Worst INL of 30 samples         0.263 LSB
 ==============================  ==========  =========  =================
 
-The DNL at the MSB step agrees with the prediction within the spread that 30
-samples leave on a sigma (-20% to +34% at 95% confidence), and so do the
-other major carries (0.056 against 0.055 LSB at code 16, 0.054 against 0.053
-LSB at code 48, 0.035 against 0.035 LSB at code 8). The INL does not: at
-code 32 it is twice the prediction, and only part of it follows the MSB step
-(correlation 0.81). The ladder alone does agree: the kit Monte Carlo of 240
-ladders of the drawn unit (``python3 design/ladder_mc.py --length 8
---inversion 54.3``, outputs held at one ideal potential, replica without
-mismatch) gives 0.088 LSB of DNL sigma at the MSB step and 0.049 LSB of INL
-sigma at code 32, against 0.084 and 0.048 LSB predicted. The excess INL
-therefore comes from the rest of the DAC or from the ladder's working point
-in it (LIFT, VX and the OTA holding the outputs). A fit of six bit weights
-and an offset to each sample leaves up to 0.11 LSB that no weight explains,
-against 0.035 LSB in the run without mismatch, so part of the excess is an
-interaction between codes and not a weight error. Its cause is not found
-yet. The worst figures meet the rows (0.5 and 0.75 LSB) and the 0.25 LSB
-stretch on the schematic.
+The DNL agreed with the UICM prediction; the INL was twice the ladder's own
+(the kit Monte Carlo of 240 ladders, ``python3 design/ladder_mc.py --length 8
+--inversion 54.3``, gives 0.049 LSB at code 32).
+
+Cause of the INL excess (review case CR-6). In a scratch copy a 0 V source
+between the ladder and IOUTL recorded the ladder's own current beside IOUT in
+the same 30 samples (``signoff sim signoff/kowl.toml linearity --corner
+typ_1p20V_27C --samples 30``). The ladder current gave 0.052 LSB of INL sigma
+and IOUT 0.090 LSB, so the excess lies between IOUTL and IOUT, in the output
+mirror. A threshold mismatch between Min and Mout scales IOUT by a share that
+follows gm/ID, and gm/ID changes from near weak inversion at code 0 to i_f
+about 4 at full scale, so the error bends with code. With Min, Mout and MPD
+at four times the area (96/2 um, same W/L) the same probe gave 0.060 LSB for
+IOUT against 0.052 LSB for the ladder. 192/1 um gave 0.066 LSB but raised the
+code-0 output at fast_1p32V_125C from 16 to 82 nA and the gain error there
+to 2.03 %, so 96/2 um was kept.
+
+A second draw of samples with the ladder extracted and the 96/2 um mirror
+(``signoff sim signoff/kowl.toml linearity --corner typ_1p20V_27C --samples
+30 --seed 7``, before the steering-ready change, which does not act at DC):
+worst DNL 0.225 LSB (stretch 0.25 met), worst INL 0.208 LSB, DNL sigma at the
+MSB step 0.109 LSB against 0.084 predicted, INL sigma 0.068 LSB against
+0.048. The figures of CI's own draw are in the sign-off report of each run
+(build/signoff/kowl/spec); they were not copied here, because the last whole
+run was not made in this session. Note that Magic extracts each finger of a
+unit as its own device, so each finger draws its own mismatch; for the
+kit's per-device sigma this is equivalent to one draw of the whole unit.
+
+Crossings
+---------
+
+Run: ``make crossings`` (``benches/crossings.py``, schematic, the
+configuration's simulator options), each block bench and the loop benches at
+six crossings. Every run converged and every figure meets its row. Worst
+figures per crossing:
+
+======================  =========  ==========  ===========  =========  =========
+Crossing                DNL (LSB)  Gain (%)    PM (deg)     Settle us  Ladder DNL
+======================  =========  ==========  ===========  =========  =========
+ss, 1.08 V, -40 C       0.040      0.74        79.4         0.77       0.188
+ss, 1.08 V, 125 C       0.094      0.69        79.5         0.74       0.104
+ff, 1.08 V, 125 C       0.093      0.99        76.8         0.79       0.113
+ff, 1.32 V, -40 C       0.026      0.73        76.6         0.73       0.285
+ss, rc bcs, 1.08 V,     0.040      0.75        77.7         0.58       0.261
+-40 C
+ff, rc wcs, 1.32 V,     0.104      1.09        78.8         0.89       0.114
+125 C
+======================  =========  ==========  ===========  =========  =========
+
+DNL and gain are of the whole DAC (linearity bench), PM the worst of codes 0,
+1, 32 and 63 (stability bench), "Ladder DNL" the ladder alone with both
+outputs held at 0.45 V (benches/ladder.sp). The ladder alone reads worse
+when cold, because the DAC holds its outputs near LIFT + 0.25 V at -40 C and
+the bench holds them higher. The bias block bench gives VX - LIFT of 0.24 to
+0.27 V at -40 C and 0.38 to 0.44 V at 125 C, and the OTA block bench 70 to
+81 deg. This run was made before the steering-ready change of the logic.
 
 Design failures
 ---------------
@@ -194,8 +232,50 @@ Design failures
    (fast_1p32V_125C, code 1). Runs: ``signoff sim signoff/kowl.toml
    linearity --corner typ_1p20V_27C --samples 30`` before and after.
 
+6. The IREF pin charged above VDD with EN low (review case CR-1).
+   Cause: VCN held the replica's cascode off, so nothing took IREF, and
+   every enable at code 63 peaked at 350 to 680 % of full scale.
+   Fix: Xrpd, a PMOS on the pin's own n-well with its gate at VCN, carries
+   IREF into the replica while VCN is down. The pin waits at 0.47 to
+   0.54 V with no supply current.
+
+7. Enable and power-up still overshot 45 to 99 % of full scale.
+   Cause: the logic steered the ladder onto IOUTL while VCN, GC and the
+   mirror were still about 1 us from their levels, so IOUTL collapsed and
+   was recharged through MNC and the mirror.
+   Fix: the steering is held on DUMPL until GC passes about 0.35 V and a
+   delay node of 0.7 pF, precharged high, is run down by two long NMOS.
+   A first timer charged from VBP met the enable rows but lost the
+   linearity sweep's operating point, since gmin stepping pulls a weakly
+   held node to VSS; the delay node now ends at VSS. Figures from
+   ``signoff sim`` of every bench at the three corners on a scratch copy
+   (ladder extracted): enable and ramp peaks 0 to 0.76 %, settled within
+   2.1 to 2.7 us. At slow_1p08V_m40C the enable bench's first operating
+   point needs ngspice's transient fallback; the run completes and meets
+   its rows.
+
+8. INL of the mismatch run twice the ladder's own (review case CR-6).
+   Cause and fix under Mismatch result above.
+
+9. A 0.24 V, 10 ns supply step moved IOUT by about 15 LSB (review case
+   CR-4). Cause: MI follows VDD and its capacitance to VSS takes
+   C dVDD/dt from the mirror input. Fix: 80 fF from XO to VSS returns the
+   same current through Moutc; the swing is now about 6 LSB, recovered in
+   0.1 to 0.2 us (droop bench, three corners).
+
+10. The crossings runner first read DNL 0.19 LSB where the sign-off run
+    read 0.04 at the same corner. Cause: it ran without the
+    configuration's options and the ten-digit output. Fix: it takes both
+    from the configuration.
+
 Open points
 -----------
+
+- The VG dip at code steps (100 to 134 mV) and the wrong-way move at the
+  31 to 32 carry (8 LSB typical, 15 to 22 LSB slow) stay. Switch sizes do
+  not change the charge drawn, and charge sharing within a pair needs new
+  control lines; the carries bench prints both, and every carry settles
+  within 0.93 us.
 
 - Compliance away from the row's corner. The row is set at 1.08 V, slow,
   -40 C, where the schematic gives 0.144 LSB. At typical the change over
@@ -213,5 +293,6 @@ Open points
   with the signoff run within 0.01 nA (6e-5 LSB). Raising itl2 to 400 also
   removes the fallback but makes each linearity run four times slower
   (221 s against 59 s), so the bench keeps the default.
-- The code walk shows a glitch of 19 uA peak, about 5 ns above 11 uA, at
-  the 63 to 32 carry (function bench, typical). No row covers it.
+- The steering-ready detector was checked at typical for its margin (GC at
+  its lowest 0.574 V against a trip near 0.35 V) and held at DC at every
+  corner, but not under mismatch.

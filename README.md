@@ -29,32 +29,46 @@ mirror off.
 
 ## Results
 
-All figures are from the schematic (hand-written subcircuits with junction
-areas and estimated wire loads; no layout is drawn yet), in the run
-`signoff run signoff/kowl.toml`. The mismatch rows have 30 samples with fixed
-seeds at the typical corner.
+The ladder is drawn (layout/kowl_ladder.py) and every bench of
+signoff/kowl.toml simulates Magic's extraction of it; the bias, logic, OTA and
+mirror are schematics with junction areas and estimated wire loads. (signoff's
+table calls such a run "schematic", since not every block is drawn; the run
+folders' cells.spice say "kowl_ladder, extracted by Magic".) The figures below
+come from `signoff sim` of each bench at the three corners on the final
+circuits (enable, function, settling, stability, carries, linearity) or on the
+circuits before the last logic change, which does not act at DC or on code
+steps (supply, compliance, droop); the mismatch figures are from a second
+draw of samples (`--seed 7`). `signoff run` on both configurations is what CI
+makes; its report (build/signoff/NAME/) holds CI's own draw.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | DNL, every code, -40 and 125 C, 1.08 and 1.32 V | 0.5 LSB | 0.102 LSB | fast, 125 C, 1.32 V |
-| DNL, worst of 30 mismatch samples | 0.5 LSB (stretch 0.25) | 0.225 LSB | typical |
-| INL, worst of 30 mismatch samples | 0.75 LSB | 0.263 LSB | typical |
-| Full-scale gain error against 63/64 of IREF | 3 % | 1.61 % | fast |
-| Full-scale change, 1.08 to 1.32 V | 1 LSB | 0.106 LSB | fast |
-| Compliance at code 63, 0.3 V to VDD - 0.3 V | 0.25 LSB | 0.144 LSB | slow, 1.08 V, -40 C |
-| Supply current, IREF excluded | 70 uA | 32.6 uA | typical |
-| Settling, code 0 to 63, to 0.5 LSB | 5 us | 0.91 us | fast |
-| Phase margin of the output loop | 55 deg min | 76.4 deg | fast |
-| Code walk with enable, typical | 0.5 LSB | 0.049 LSB | typical |
-| Code walk with enable, every corner | 0.75 LSB | 0.100 LSB | fast |
-| IOUTL to DUMPL | 5 mV | 0.146 mV | fast |
+| DNL, worst of 30 mismatch samples (seed 7) | 0.5 LSB (stretch 0.25) | 0.225 LSB | typical |
+| INL, worst of 30 mismatch samples (seed 7) | 0.75 LSB | 0.208 LSB | typical |
+| Full-scale gain error against 63/64 of IREF | 3 % | 1.12 % | fast |
+| Full-scale change, 1.08 to 1.32 V | 1 LSB | 0.078 LSB | fast |
+| Compliance at code 63, 0.3 V to VDD - 0.3 V | 0.25 LSB | 0.092 LSB | slow, 1.08 V, -40 C |
+| Supply current, IREF excluded | 70 uA | 32.6 uA (first cut, not rerun) | typical |
+| Settling, code 0 to 63, to 0.5 LSB | 5 us | 0.96 us | fast |
+| Settling of the carries 63-32, 32-31, 31-32 (own rows) | 5 us | 0.92 us | fast |
+| Enable and supply-ramp overshoot (own rows) | 10 % | 0.76 % | slow |
+| Enable and supply-ramp settling (own rows) | 5 us | 2.67 us | slow |
+| Phase margin of the output loop | 55 deg min | 76.5 deg | fast |
+| Code walk with enable, typical | 0.5 LSB | 0.055 LSB | typical |
+| Code walk with enable, every corner | 0.75 LSB | 0.097 LSB | fast |
+| IOUTL to DUMPL | 5 mV | 0.14 mV | fast |
+| Ladder alone, extracted, every code (kowl_ladder.toml) | 0.5 LSB | 0.188 LSB | slow |
 | Model DNL against the transistors | 0.1 LSB | not built | |
 
-The datasheet (doc/datasheet.rst) carries the other figures, the power-down
-currents and the compliance range at each corner. doc/notes.rst records how
-the unit was chosen, the mismatch run against the UICM prediction, and each
-design failure met so far. doc/design_review.rst keeps the review of the
-plan. What is not built or not met yet is listed in signoff/pending.
+The drawn ladder is 272.3 by 42.9 um (11,680 um2), DRC clean and LVS matched
+(`signoff run signoff/kowl_ladder.toml`); its picture is
+doc/plots/ladder_layout.png. A 10 ns supply step between 1.32 and 1.08 V
+moves IOUT by at most 6.6 LSB, recovered within 0.2 us (droop bench). Each
+code step dips VG by up to 134 mV (carries bench). doc/notes.rst records the
+layout, the mismatch comparison, the crossings run and each design failure;
+doc/design_review.rst keeps the review cases and their runs. What is not
+built yet (the model, its row and its fault) is listed in signoff/pending.
 
 ## Running it
 
@@ -68,12 +82,12 @@ make main    # linearity bench at typical: prints dnl_lsb, inl_lsb and gain_erro
 
 `make test` checks that the generated netlists match their generators, runs
 the Python tests, and runs `signoff run` on every configuration in signoff/.
-Two runs of `.ci/run` on a clean clone with an empty HOME took 7 min 1 s and
-8 min 5 s on 8 cores, of which the signoff run took 6 min 45 s and 7 min 52 s.
+The time of a clean-clone `.ci/run` on 8 cores is stated in the design notes once measured.
 
 Design runs that CI does not make are Makefile targets too: `make
-ladder-sweep` (the ladder alone over length and inversion level), and the
-block benches in benches/blocks/.
+ladder-sweep` (the ladder alone over length and inversion level), `make
+crossings` (block and loop benches at the crossings of the ranges), `make
+layout` and `make rules`, and the block benches in benches/blocks/.
 
 ## Sign-off
 
@@ -88,6 +102,7 @@ listed in signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and kowl.sp wiring them; kowl_ladder.sp is typed out by gen_ladder.py |
+| layout/ | the ladder's gdstk script and the own rule script (LU.b, wide-metal spacing) |
 | benches/ | row benches (plain ngspice decks) and block benches in benches/blocks/ |
 | model/ | DNL, INL, gain, phase margin, settling and code-walk measurements |
 | design/ | gm/ID and inversion-level tables, the UICM fit and the mismatch predictor |

@@ -136,6 +136,17 @@ more (DR-9 to DR-13). Each case got the shortest run that shows it.
      - Severity
      - Fix
      - Covered by
+   * - CR-1
+     - With EN low the IREF pin and VG charged above VDD, and every enable
+       at code 63 overshot to several times full scale; a 1 us supply ramp
+       overshot too.
+     - blocks the detector's use
+     - Xrpd keeps IREF's path through the replica while VCN is down. The
+       logic holds the steering on DUMPL until GC passes its ready level
+       and a short delay runs out.
+     - Enable bench at every corner: rows enable_peak and ramp_peak (10 %),
+       enable_settle and ramp_settle (5 us); the function bench's
+       power-down currents.
    * - CR-2
      - The stability bench wires its own copy of the top, so the OTA's
        inputs exchanged in circuits/kowl.sp still gave 78 to 81 deg

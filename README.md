@@ -84,7 +84,10 @@ make main    # linearity bench at typical: prints dnl_lsb, inl_lsb and gain_erro
 
 `make test` checks that the generated netlists match their generators, runs
 the Python tests, and runs `signoff run` on every configuration in signoff/.
-The time of a clean-clone `.ci/run` on 8 cores is stated in the design notes once measured.
+A clean-clone `.ci/run` with an empty HOME took about 18 min on 8 cores
+(signoff on kowl.toml 13 min of it, kowl_ladder.toml under a minute); it ended
+SIGNOFF OPEN for kowl (model_agreement and the listed fault miss) and SIGNOFF
+PASS for kowl_ladder.
 
 Design runs that CI does not make are Makefile targets too: `make
 ladder-sweep` (the ladder alone over length and inversion level), `make

@@ -144,9 +144,11 @@ A second draw of samples with the ladder extracted and the 96/2 um mirror
 30 --seed 7``, before the steering-ready change, which does not act at DC):
 worst DNL 0.225 LSB (stretch 0.25 met), worst INL 0.208 LSB, DNL sigma at the
 MSB step 0.109 LSB against 0.084 predicted, INL sigma 0.068 LSB against
-0.048. The figures of CI's own draw are in the sign-off report of each run
-(build/signoff/kowl/spec); they were not copied here, because the last whole
-run was not made in this session. Note that Magic extracts each finger of a
+0.048. CI's own draw on the final circuits (the clean-clone ``.ci/run``,
+``python3 design/mc_compare.py build/signoff/kowl/spec/linearity``): worst
+DNL 0.242 LSB (stretch 0.25 met, by 0.008), worst INL 0.196 LSB, DNL sigma
+at the MSB step 0.077 LSB against 0.084 predicted, INL sigma 0.054 LSB
+against 0.048. Both draws are with the ladder extracted. Note that Magic extracts each finger of a
 unit as its own device, so each finger draws its own mismatch; for the
 kit's per-device sigma this is equivalent to one draw of the whole unit.
 

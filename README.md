@@ -37,15 +37,14 @@ folders' cells.spice say "kowl_ladder, extracted by Magic".) The figures below
 come from `signoff sim` of each bench at the three corners on the final
 circuits (enable, function, settling, stability, carries, linearity) or on the
 circuits before the last logic change, which does not act at DC or on code
-steps (supply, compliance, droop); the mismatch figures are from a second
-draw of samples (`--seed 7`). `signoff run` on both configurations is what CI
-makes; its report (build/signoff/NAME/) holds CI's own draw.
+steps (supply, compliance, droop); the mismatch figures are from the clean-clone CI run's
+`signoff run`, with a second draw of samples (`--seed 7`) beside them.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | DNL, every code, -40 and 125 C, 1.08 and 1.32 V | 0.5 LSB | 0.102 LSB | fast, 125 C, 1.32 V |
-| DNL, worst of 30 mismatch samples (seed 7) | 0.5 LSB (stretch 0.25) | 0.225 LSB | typical |
-| INL, worst of 30 mismatch samples (seed 7) | 0.75 LSB | 0.208 LSB | typical |
+| DNL, worst of 30 mismatch samples (CI's draw; seed 7: 0.225) | 0.5 LSB (stretch 0.25) | 0.242 LSB | typical |
+| INL, worst of 30 mismatch samples (CI's draw; seed 7: 0.208) | 0.75 LSB | 0.196 LSB | typical |
 | Full-scale gain error against 63/64 of IREF | 3 % | 1.12 % | fast |
 | Full-scale change, 1.08 to 1.32 V | 1 LSB | 0.078 LSB | fast |
 | Compliance at code 63, 0.3 V to VDD - 0.3 V | 0.25 LSB | 0.092 LSB | slow, 1.08 V, -40 C |

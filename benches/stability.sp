@@ -53,6 +53,10 @@ Xwdumpl dumpl 0 cparasitic c=30f
 Vtian gc gc_drv dc 0 ac 1
 Itian 0 gc_drv dc 0 ac 0
 
+* 10 Gohm from every node to ground: a path for a node that a latched, faulted loop leaves
+* floating (IOUTL at 0 V with GC low); 100 pA at 1 V, far below the 156 nA LSB.
+.options rshunt=1e10
+
 .control
 foreach code 0 1 32 63
   alterparam code=$code

@@ -67,12 +67,15 @@ so.
        with no unity crossing that voids the run.
      - blocks the fault check
      - model/loopgain.py prints pm_deg = -180 whenever the low-frequency loop
-       gain is not positive or never crosses unity.
+       gain is not positive or never crosses unity. Since the steering-ready
+       logic the latched point leaves IOUTL floating, so the stability
+       bench also puts 10 Gohm from every node to ground.
      - tests/test_loopgain.py (inverted sign, gain below one), and the
-       fault ota_inputs_swapped of signoff/kowl.toml: pm_deg reads -180 at
-       all three corners with the pair's gates exchanged inside kowl_ota
-       (``signoff sim`` of the stability bench on a patched copy), so the
-       fault is caught by a printed value, not by a crash.
+       fault ota_inputs_swapped of signoff/kowl.toml: with the pair's gates
+       exchanged inside kowl_ota, pm_deg reads -180 at every code at slow
+       and fast and -180 to 37.6 deg at typical (``signoff sim`` of the
+       stability bench on a patched copy, ladder extracted), so the fault
+       is caught by a printed value, not by a crash.
    * - DR-7
      - Widening one unit of bit 4 by 10% moves the MSB step by -1.47 to
        +0.31 LSB depending on the unit, so two choices never fail the row.

@@ -270,6 +270,18 @@ Design failures
     configuration's options and the ten-digit output. Fix: it takes both
     from the configuration.
 
+11. The OTA-input fault lost its catch at slow_1p08V_m40C. Cause: with the
+    pair's gates exchanged the loop latches with GC low, and IOUTL then has
+    no DC path but the off ladder switches and the mirror, so the faulted
+    stability bench found no operating point at codes 1, 32 and 63 (gmin,
+    source stepping and the transient fallback all failed) and the catch
+    counted as a crash. Fix: the stability bench puts 10 Gohm from every
+    node to ground (``.options rshunt=1e10``). The faulted copy now prints
+    pm_deg = -180 at every code at slow and fast and -180 to 37.6 deg at
+    typical; the healthy bench is unchanged at 76.49 to 81.69 deg
+    (``signoff sim signoff/kowl.toml stability`` on a patched and a clean
+    copy, ladder extracted).
+
 Open points
 -----------
 

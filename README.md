@@ -67,9 +67,7 @@ moves IOUT by at most 6.6 LSB, recovered within 0.2 us (droop bench). Each
 code step dips VG by up to 134 mV (carries bench). doc/notes.rst records the
 layout, the mismatch comparison, the crossings run and each design failure;
 doc/design_review.rst keeps the review cases and their runs. What is not
-built yet (the model, its row and its fault) is listed in signoff/pending,
-with one miss: the OTA-input fault's slow corner no longer converges with
-the steering-ready logic, so signoff counts that catch as a crash.
+built yet (the model, its row and its fault) is listed in signoff/pending.
 
 ## Running it
 

@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 # The kit's PCells need klayout's Python.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists check-netlists layout rules main test pytest signoff ladder-sweep crossings mismatch-compare plots lock clean
+.PHONY: all netlists check-netlists layout rules model main test pytest signoff ladder-sweep crossings mismatch-compare plots lock clean
 
 all: netlists
 
@@ -32,6 +32,13 @@ layout:
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/kowl_ladder.gds
+
+# MODEL
+model: build/model/kowl.osdi
+
+build/model/kowl.osdi: model/kowl.va
+	mkdir -p build/model
+	openvaf model/kowl.va -o $@
 
 # MAIN JOB
 main: netlists

@@ -34,5 +34,6 @@ let lsb = iout[0]/63
 let iout_change_lsb = (vecmax(iout) - vecmin(iout))/lsb
 let iout_low_ua = iout[0]*1e6
 print iout_change_lsb iout_low_ua
+wrdata compliance.dat v(forced) iout
 .endc
 .end

@@ -8,14 +8,13 @@ MOST-only current division technique"), and code/64 of it is sourced from
 IOUT. It runs from one supply of 1.08 to 1.32 V over -40 to 125 C and uses
 sg13_lv devices only.
 
-Every figure below comes from the first cut's schematic (the hand-written
-subcircuits with junction areas and estimated wire loads, no extraction) in
-the run ``signoff run signoff/kowl.toml`` unless another run is named. Since
-then the ladder has been drawn and every bench simulates its extraction, the
-output mirror has grown to 96/2 um, and the steering waits for the output
-loop after enable and power-up; the current figures of those runs are in
-README.md and doc/notes.rst, and this datasheet is still to be brought up to
-them. The Verilog-A model is not built yet.
+The ladder core (26 units, 4 dummies and 36 switch devices) is drawn and
+extracted. The bias, OTA, mirror and logic are hand-written transistor
+schematics with junction areas and estimated wire loads. The logic is the
+bit gating of kowl_logic (a NAND and an inverter for each bit, the EN
+inverter, and the steering-ready detector with its release delay), 50
+transistors that every bench simulates together with the analog blocks. No
+synthesized logic exists, so no logic flow applies.
 
 Ports
 -----
@@ -25,87 +24,147 @@ Port       Dir    Level               Function
 =========  =====  ==================  ==================================================
 VDD, VSS   power  1.08 to 1.32 V      one supply for the analog part and the code inputs
 IREF       in     10 uA into the pin  reference from a source of finite impedance
-IOUT       out    0 to 9.84 uA        code/64 of IREF, sourced into 0.3 V to VDD - 0.3 V
-D[5:0]     in     core logic          static code, D5 is the MSB
-EN         in     core logic          high runs, low powers the DAC down
+IOUT       out    0 to 9.87 uA        code/64 of IREF, sourced into 0.3 V to VDD - 0.3 V
+D[5:0]     in     VDD CMOS            static code, D5 is the MSB
+EN         in     VDD CMOS            high runs, low powers the DAC down
 =========  =====  ==================  ==================================================
+
+Operating conditions
+--------------------
+
+=============================  =====================  ==========================================
+Quantity                       Range                  Note
+=============================  =====================  ==========================================
+Supply VDD                     1.08 to 1.32 V         sg13_lv core supply
+Temperature                    -40 to 125 C
+Reference current              10 uA                  benches use 20 Mohm and 1 pF at the source
+Output voltage                 0.3 V to VDD - 0.3 V   see Compliance for the hot and fast corners
+Load                           detector input         benches use a 2/1 um NMOS diode and 100 fF
+=============================  =====================  ==========================================
 
 Specification and results
 -------------------------
 
 The corners are typ_1p20V_27C (tt, 1.20 V, 27 C), slow_1p08V_m40C (ss,
-1.08 V, -40 C) and fast_1p32V_125C (ff, 1.32 V, 125 C). The DNL row is also
-run at -40 C and 125 C with 1.08 V and 1.32 V at each corner. The mismatch run
-has 30 samples with fixed seeds at typical, every device mismatched.
+1.08 V, -40 C) and fast_1p32V_125C (ff, 1.32 V, 125 C), with resistors and
+capacitors at their typical, worst and best cases. The DNL row is also run at
+-40 C and 125 C with 1.08 V and 1.32 V at each corner. The mismatch rows take
+30 samples with fixed seeds at typical, with every device of the DAC
+mismatched. Unless another run is named, each figure comes from the
+clean-clone CI run of ``signoff run signoff/kowl.toml`` with the ladder
+extracted (signoff's table names such a run "schematic", because the other
+blocks are not drawn).
 
-==========================================  ===========  ===========  ===========================
-Row                                         Limit        Worst        Where
-==========================================  ===========  ===========  ===========================
-DNL, every code                             0.5 LSB      0.102 LSB    fast, 125 C, 1.32 V
-DNL, worst of 30 mismatch samples           0.5 LSB      0.225 LSB    typical, sample 6
-INL, worst of 30 mismatch samples           0.75 LSB     0.263 LSB    typical, sample 11
-DNL mismatch, stretch                       0.25 LSB     0.225 LSB    typical, sample 6
-Full-scale gain error against 63/64 IREF    3 %          1.61 %       fast
-Full-scale change, 1.08 to 1.32 V           1 LSB        0.106 LSB    fast
-Compliance at code 63, 0.3 V to VDD - 0.3   0.25 LSB     0.144 LSB    slow (the row's only corner)
-Supply current, IREF excluded               70 uA        32.6 uA      typical, code 63
-Settling, code 0 to 63, to 0.5 LSB          5 us         0.91 us      fast
-Phase margin, codes 0, 1, 32 and 63         55 deg min   76.4 deg     fast, code 1
-Code walk with enable, typical              0.5 LSB      0.049 LSB    typical
-Code walk with enable, every corner         0.75 LSB     0.100 LSB    fast
-IOUTL to DUMPL, settled steps               5 mV         0.146 mV     fast
-Model DNL against the transistors           0.1 LSB      not built
-==========================================  ===========  ===========  ===========================
+=========================================  ==========  ==========  ==================  ================
+Row                                        Limit       Worst       Corner              Netlist
+=========================================  ==========  ==========  ==================  ================
+DNL, every code                            0.5 LSB     0.102 LSB   fast, 125 C, 1.32 V extracted ladder
+DNL, worst of 30 mismatch samples          0.5 LSB     0.242 LSB   typical, sample 27  extracted ladder
+INL, worst of 30 mismatch samples          0.75 LSB    0.196 LSB   typical, sample 9   extracted ladder
+DNL mismatch, stretch                      0.25 LSB    0.242 LSB   typical, sample 27  extracted ladder
+Full-scale gain error against 63/64 IREF   3 %         1.12 %      fast                extracted ladder
+Full-scale change, 1.08 to 1.32 V          1 LSB       0.078 LSB   fast                extracted ladder
+Compliance at code 63                      0.25 LSB    0.092 LSB   slow (row's corner) extracted ladder
+Supply current, IREF excluded              70 uA       32.9 uA     typical, code 63    extracted ladder
+Settling, code 0 to 63, to 0.5 LSB         5 us        0.96 us     fast                extracted ladder
+Settling, carry 63 to 32 (own row)         5 us        0.81 us     fast                extracted ladder
+Settling, carry 32 to 31 (own row)         5 us        0.92 us     fast                extracted ladder
+Settling, carry 31 to 32 (own row)         5 us        0.86 us     fast                extracted ladder
+Peak after EN rises, code 63 (own row)     10 % FS     0.75 %      slow                extracted ladder
+Settling after EN rises (own row)          5 us        2.23 us     slow                extracted ladder
+Peak after a 1 us VDD ramp (own row)       10 % FS     0.76 %      slow                extracted ladder
+Settling after the VDD ramp (own row)      5 us        2.67 us     slow                extracted ladder
+Phase margin, codes 0, 1, 32 and 63        55 deg min  76.5 deg    fast, code 1        extracted ladder
+Code walk with enable, typical             0.5 LSB     0.055 LSB   typical             extracted ladder
+Code walk with enable, every corner        0.75 LSB    0.097 LSB   fast                extracted ladder
+IOUTL to DUMPL, settled steps              5 mV        0.14 mV     fast                extracted ladder
+Model DNL against the transistors          0.1 LSB     not built                       model
+Ladder alone, every code                   0.5 LSB     0.188 LSB   slow                extracted ladder
+=========================================  ==========  ==========  ==================  ================
+
+The last row comes from ``signoff run signoff/kowl_ladder.toml``, the drawn
+ladder alone with its outputs held at one potential. The same run gives zero
+DRC errors, an LVS match and the ladder's area.
 
 The rows are measured as follows. DNL and INL use the end-point line of the
 measured curve. Gain error compares IOUT at code 63, with nothing subtracted,
 against 63/64 of the current that enters the IREF pin, so an output offset
 counts in full. The code walk takes each settled step against a line from zero
 current at code 0 to the measured current at code 63, and it fails when a
-settled step with EN low exceeds the power-down currents below.
+settled step with EN low exceeds the power-down currents below. Settling is
+taken to 0.5 LSB of the final value after the code or EN edge.
+
+.. image:: plots/transfer.png
 
 .. image:: plots/linearity.png
 
 Other figures
 -------------
 
-=========================================  ==============================  =========================
-Quantity                                   Value                           Run
-=========================================  ==============================  =========================
-LSB (IOUT at code 63 over 63)              156.6 nA typical                linearity
-Output at code 0                           7.7 nA typical, 20.8 nA 125 C   linearity
-Unity-gain frequency of the output loop    0.93 to 1.09 MHz                stability
-Low-frequency loop gain                    60 to 65 dB                     stability
-VG dip at the 0 to 63 step                 119 to 130 mV                   settling
-Supply current at code 0                   22.7 uA typical                 current
-Glitch at the code 63 to 32 carry          19 uA peak, about 5 ns          function, typical
-=========================================  ==============================  =========================
+These come from the same CI run unless a run is named.
+
+===============================================  ===============================  =======================
+Quantity                                         Value                            Bench
+===============================================  ===============================  =======================
+LSB (IOUT at code 63 over 63)                    156.6 nA typical                 linearity
+Output at code 0                                 5.6 nA typical, 15.2 nA fast     linearity
+Supply current at code 0                         23.0 uA typical                  current
+Unity-gain frequency of the output loop          0.92 to 1.08 MHz                 stability
+Low-frequency loop gain                          59 to 65 dB                      stability
+VG dip at a code step                            92 to 134 mV                     settling, carries
+Glitch peak at the major carries                 6 to 23 LSB                      carries
+Glitch impulse at the major carries              -0.5 to -5.0 LSB us              carries
+Wrong-way move at the 31 to 32 carry             8.1 LSB typical, 15.0 LSB slow   carries
+IREF pin with EN low                             0.46 to 0.60 V                   enable
+===============================================  ===============================  =======================
 
 The output at code 0 is what the ladder's off units and the keep-alive copy
-leave, and it grows with temperature. The glitch at the major carry is charge
-from the steering gates. It is short against the settling time, but a
-detector with a fast input can see it.
+leave, and it grows with temperature. Every code step dips VG, because the
+steering gates that turn on take their charge from the VG bus. The output
+first moves the wrong way at a carry and is back within 0.5 LSB in under
+1 us. A detector with a fast input can see the glitch.
 
 .. image:: plots/settling.png
 
 .. image:: plots/loop_gain.png
 
+Supply droop
+------------
+
+The droop bench steps VDD between 1.32 and 1.08 V in 10 ns, both ways, at
+codes 32 and 63. IOUT moves by at most 6.6 LSB and is back within 0.5 LSB in
+less than 0.2 us at every corner (``signoff sim signoff/kowl.toml droop``,
+ladder extracted). An 80 fF capacitor from the mirror's output cascode node to
+VSS returns the current that the mirror input's capacitance takes during the
+step.
+
+Enable and power-up
+-------------------
+
+The steering stays on DUMPL after EN rises, or after VDD comes up with EN
+high, until the output loop's gate GC has passed about 0.35 V and a
+release delay has run out. IOUT then rises without overshoot above 0.8 % of
+full scale and settles within 2.1 to 2.7 us (rows above).
+
 Compliance over the corners
 ---------------------------
 
 The compliance row holds at 1.08 V, slow, -40 C. At the other corners the
-output pair leaves saturation in the top 0.1 V of the range. IOUT at code 63
+output pair leaves saturation near the top of the range, because the
+saturation voltage of Mout and Moutc grows with temperature. IOUT at code 63
 stays within 0.25 LSB of its value at 0.3 V up to these output voltages
 (``signoff sim signoff/kowl.toml compliance --corner
-typ_1p20V_27C,fast_1p32V_125C --samples 0``):
+typ_1p20V_27C,fast_1p32V_125C``, ladder extracted):
 
 ===============================  ==================  ===============================
 Corner                           Within 0.25 LSB to  Change over 0.3 V to VDD - 0.3 V
 ===============================  ==================  ===============================
-slow, 1.08 V, -40 C              VDD - 0.3 V         0.14 LSB
-typical, 1.20 V, 27 C            VDD - 0.34 V        0.46 LSB
-fast, 1.32 V, 125 C              VDD - 0.40 V        0.79 LSB
+slow, 1.08 V, -40 C              VDD - 0.3 V         0.09 LSB
+typical, 1.20 V, 27 C            VDD - 0.31 V        0.29 LSB
+fast, 1.32 V, 125 C              VDD - 0.37 V        0.52 LSB
 ===============================  ==================  ===============================
+
+.. image:: plots/compliance.png
 
 The detector input sits near 0.5 V at full scale, well inside every range.
 
@@ -119,15 +178,33 @@ falling at code 63 and holds it low for 30 us.
 ==================  ==============  ==============  =======================
 Corner              IOUT            IDD             Limit
 ==================  ==============  ==============  =======================
-typical, 27 C       0.13 nA         0.013 uA        1 nA and 1 uA
-slow, -40 C         0.17 nA         0.004 uA        1 nA and 1 uA
-fast, 125 C         7.7 nA          0.73 uA         20 nA and 5 uA
+typical, 27 C       0.13 nA         0.007 uA        1 nA and 1 uA
+slow, -40 C         0.17 nA         0.001 uA        1 nA and 1 uA
+fast, 125 C         7.7 nA          0.96 uA         20 nA and 5 uA
 ==================  ==============  ==============  =======================
 
 Above 27 C the off output devices leak, so the hot power-down limits are
 20 nA and 5 uA.
 
 .. image:: plots/function.png
+
+Curves
+------
+
+doc/plots.py draws the curves from a signoff run folder (``make plots``,
+which needs matplotlib). The ones above come from the CI run's folder, with
+the compliance sweeps of the named ``signoff sim`` runs added, all with the
+ladder extracted. The layout picture is written by the layout script.
+
+Layout
+------
+
+The drawn ladder is 272.3 by 42.9 um (11,680 um2). Its units sit in two rows
+of 15 at an 18 um pitch, each bit's units placed symmetric about the array's
+centre, with a dummy at every row end and substrate tie rows along both
+sides.
+
+.. image:: plots/ladder_layout.png
 
 Port note
 ---------

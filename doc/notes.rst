@@ -292,14 +292,15 @@ Open points
   within 0.93 us.
 
 - Compliance away from the row's corner. The row is set at 1.08 V, slow,
-  -40 C, where the schematic gives 0.144 LSB. At typical the change over
-  0.3 V to VDD - 0.3 V is 0.46 LSB and at fast_1p32V_125C 0.79 LSB
+  -40 C, where the extracted ladder gives 0.092 LSB. At typical the change
+  over 0.3 V to VDD - 0.3 V is 0.29 LSB and at fast_1p32V_125C 0.52 LSB
   (``signoff sim signoff/kowl.toml compliance --corner
-  typ_1p20V_27C,fast_1p32V_125C --samples 0``). IOUT is flat to
-  VDD - 0.34 V (typical) and VDD - 0.40 V (fast, 125 C), then Mout and
-  Moutc leave saturation, because their saturation voltage of about 4 Ut
-  each grows with temperature. A cascode bias that gives Mout no more than
-  it needs would recover part of it. The datasheet states the range.
+  typ_1p20V_27C,fast_1p32V_125C``, ladder extracted, with the 96/2 um
+  mirror). IOUT stays within 0.25 LSB to VDD - 0.31 V (typical) and
+  VDD - 0.37 V (fast, 125 C), then Mout and Moutc leave saturation, because
+  their saturation voltage of about 4 Ut each grows with temperature. A
+  cascode bias that gives Mout no more than it needs would recover part of
+  it. The datasheet states the range.
 - In one of the 30 mismatch samples (sample 21) the DC sweep reached code
   40 only through ngspice's transient fallback, and signoff notes it. The
   same sample was run again outside signoff with the code bits ramped over

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the run folders of signoff (schematic figures)."""
+"""Datasheet curves from the run folders of signoff (ladder extracted, other blocks schematic)."""
 
 import argparse
 import sys
@@ -29,6 +29,29 @@ def linearity_curves(path):
     return dnl, inl
 
 
+CORNERS = {TYPICAL: ("typical", "k"), "slow_1p08V_m40C": ("slow", "tab:blue"),
+           "fast_1p32V_125C": ("fast", "tab:red")}
+
+
+# TRANSFER
+def plot_transfer(run, out):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True)
+    for corner, (label, color) in CORNERS.items():
+        iout, _ = linearity.read_sweep(run / "linearity" / corner / "lin.dat")
+        top.plot(np.arange(CODES), iout * 1e6, color=color, linewidth=1.0, label=label)
+        ideal = iout[0] + (iout[-1] - iout[0]) * np.arange(CODES) / (CODES - 1)
+        bottom.plot(np.arange(CODES), (iout - ideal) * 1e9, color=color, linewidth=1.0)
+    top.set_ylabel("IOUT (uA)")
+    bottom.set_ylabel("from end-point line (nA)")
+    bottom.set_xlabel("code")
+    top.set_title("Transfer at the three corners")
+    top.legend(fontsize=7)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "transfer.png")
+
+
 # LINEARITY
 def plot_linearity(run, out):
     folders = sorted((run / "linearity").glob(f"{TYPICAL}_sample_*"))
@@ -37,16 +60,14 @@ def plot_linearity(run, out):
         dnl, inl = linearity_curves(folder / "lin.dat")
         top.plot(np.arange(1, CODES), dnl, color="0.75", linewidth=0.6)
         bottom.plot(np.arange(CODES), inl, color="0.75", linewidth=0.6)
-    for name, color in ((TYPICAL, "k"), (f"{TYPICAL}_temp_125_vdd_1.32", "tab:red"),
-                        (f"{TYPICAL}_temp_-40_vdd_1.08", "tab:blue")):
-        dnl, inl = linearity_curves(run / "linearity" / name / "lin.dat")
-        label = "27 C, 1.20 V" if name == TYPICAL else name.split("_temp_")[1].replace("_vdd_", " C, ") + " V"
+    for corner, (label, color) in CORNERS.items():
+        dnl, inl = linearity_curves(run / "linearity" / corner / "lin.dat")
         top.plot(np.arange(1, CODES), dnl, color=color, linewidth=1.0, label=label)
         bottom.plot(np.arange(CODES), inl, color=color, linewidth=1.0)
     top.set_ylabel("DNL (LSB)")
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")
-    top.set_title(f"Typical process, no mismatch (colours) and {len(folders)} mismatch samples (grey)")
+    top.set_title(f"Three corners (colours) and {len(folders)} mismatch samples at typical (grey)")
     top.legend(loc="lower right", fontsize=7)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
@@ -105,6 +126,30 @@ def plot_function(run, out):
     figure.savefig(out / "function.png")
 
 
+# COMPLIANCE
+def plot_compliance(run, out):
+    figure, axis = plt.subplots()
+    drawn = 0
+    for corner, (label, color) in CORNERS.items():
+        path = run / "compliance" / corner / "compliance.dat"
+        if not path.exists():
+            continue
+        _, values = wrdata.read(path, 2, min_rows=10)
+        vout, iout = values[:, 0], values[:, 1]
+        axis.plot(vout, (iout - iout[0]) / (iout[0] / 63), color=color, linewidth=1.0, label=label)
+        drawn += 1
+    if not drawn:
+        raise SystemExit(f"plots: no compliance.dat under {run / 'compliance'}")
+    axis.axhspan(-0.25, 0.25, color="0.9")
+    axis.set_xlabel("output voltage (V)")
+    axis.set_ylabel("IOUT change at code 63 (LSB)")
+    axis.set_title("Compliance, 0.3 V to VDD - 0.3 V")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "compliance.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the spec folder of a signoff run, e.g. build/signoff/kowl/spec")
@@ -112,7 +157,7 @@ def main():
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     plt.rcParams.update(STYLE)
-    for plot in (plot_linearity, plot_settling, plot_loop_gain, plot_function):
+    for plot in (plot_transfer, plot_linearity, plot_settling, plot_loop_gain, plot_function, plot_compliance):
         plot(args.run, args.out)
 
 

@@ -34,21 +34,19 @@ signoff/kowl.toml simulates Magic's extraction of it; the bias, logic, OTA and
 mirror are schematics with junction areas and estimated wire loads. (signoff's
 table calls such a run "schematic", since not every block is drawn; the run
 folders' cells.spice say "kowl_ladder, extracted by Magic".) The figures below
-come from `signoff sim` of each bench at the three corners on the final
-circuits (enable, function, settling, stability, carries, linearity) or on the
-circuits before the last logic change, which does not act at DC or on code
-steps (supply, compliance, droop); the mismatch figures are from the clean-clone CI run's
-`signoff run`, with a second draw of samples (`--seed 7`) beside them.
+come from the clean-clone CI run of `signoff run signoff/kowl.toml` and
+`signoff run signoff/kowl_ladder.toml`. doc/datasheet.rst gives every figure
+with its corner and the run that made it.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | DNL, every code, -40 and 125 C, 1.08 and 1.32 V | 0.5 LSB | 0.102 LSB | fast, 125 C, 1.32 V |
-| DNL, worst of 30 mismatch samples (CI's draw; seed 7: 0.225) | 0.5 LSB (stretch 0.25) | 0.242 LSB | typical |
-| INL, worst of 30 mismatch samples (CI's draw; seed 7: 0.208) | 0.75 LSB | 0.196 LSB | typical |
+| DNL, worst of 30 mismatch samples | 0.5 LSB (stretch 0.25) | 0.242 LSB | typical |
+| INL, worst of 30 mismatch samples | 0.75 LSB | 0.196 LSB | typical |
 | Full-scale gain error against 63/64 of IREF | 3 % | 1.12 % | fast |
 | Full-scale change, 1.08 to 1.32 V | 1 LSB | 0.078 LSB | fast |
 | Compliance at code 63, 0.3 V to VDD - 0.3 V | 0.25 LSB | 0.092 LSB | slow, 1.08 V, -40 C |
-| Supply current, IREF excluded | 70 uA | 32.6 uA (first cut, not rerun) | typical |
+| Supply current, IREF excluded | 70 uA | 32.9 uA | typical, code 63 |
 | Settling, code 0 to 63, to 0.5 LSB | 5 us | 0.96 us | fast |
 | Settling of the carries 63-32, 32-31, 31-32 (own rows) | 5 us | 0.92 us | fast |
 | Enable and supply-ramp overshoot (own rows) | 10 % | 0.76 % | slow |
@@ -60,14 +58,14 @@ steps (supply, compliance, droop); the mismatch figures are from the clean-clone
 | Ladder alone, extracted, every code (kowl_ladder.toml) | 0.5 LSB | 0.188 LSB | slow |
 | Model DNL against the transistors | 0.1 LSB | not built | |
 
-The drawn ladder is 272.3 by 42.9 um (11,680 um2), DRC clean and LVS matched
-(`signoff run signoff/kowl_ladder.toml`); its picture is
-doc/plots/ladder_layout.png. A 10 ns supply step between 1.32 and 1.08 V
-moves IOUT by at most 6.6 LSB, recovered within 0.2 us (droop bench). Each
-code step dips VG by up to 134 mV (carries bench). doc/notes.rst records the
-layout, the mismatch comparison, the crossings run and each design failure;
-doc/design_review.rst keeps the review cases and their runs. What is not
-built yet (the model, its row and its fault) is listed in signoff/pending.
+The drawn ladder is 272.3 by 42.9 um (11,680 um2), DRC clean and LVS matched;
+its picture is doc/plots/ladder_layout.png. A 10 ns supply step between 1.32
+and 1.08 V moves IOUT by at most 6.6 LSB, recovered within 0.2 us (droop
+bench). Each code step dips VG by up to 134 mV (carries bench). doc/notes.rst
+records the layout, the mismatch comparison, the crossings run and each
+design failure; doc/design_review.rst keeps the review cases and their runs.
+What is not built yet (the model, its row and the model's entry of the bit-4
+fault) is listed in signoff/pending.
 
 ## Running it
 
@@ -81,10 +79,11 @@ make main    # linearity bench at typical: prints dnl_lsb, inl_lsb and gain_erro
 
 `make test` checks that the generated netlists match their generators, runs
 the Python tests, and runs `signoff run` on every configuration in signoff/.
-A clean-clone `.ci/run` with an empty HOME took about 18 min on 8 cores
-(signoff on kowl.toml 13 min of it, kowl_ladder.toml under a minute); it ended
-SIGNOFF OPEN for kowl (model_agreement and the listed fault miss) and SIGNOFF
-PASS for kowl_ladder.
+A clean-clone `.ci/run` with an empty HOME took 18 min on 8 cores, shared
+with other simulations at the time (signoff on kowl.toml 16 min of it,
+kowl_ladder.toml under a minute); it ended SIGNOFF OPEN for kowl (only
+model_agreement open, both planted faults caught) and SIGNOFF PASS for
+kowl_ladder.
 
 Design runs that CI does not make are Makefile targets too: `make
 ladder-sweep` (the ladder alone over length and inversion level), `make

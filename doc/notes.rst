@@ -104,6 +104,11 @@ for a unit 10% wider.
   generator alike (a scratch copy), DRC and LVS stayed clean, the
   extraction held the 7.92 um fingers and ladder_dnl rose to 1.54 to 1.65
   LSB, so the next planted fault reaches the row through the layout.
+- The planted fault tests/faults/bit4_series_wide.patch does the same in
+  a patched copy with ``make -B netlists layout``: the whole DAC's
+  cells.spice holds the two 7.92 um fingers of Xser4, and ``signoff sim
+  signoff/kowl.toml linearity --corner typ_1p20V_27C --samples 0`` gives
+  DNL 1.57 to 1.83 LSB over the four supply and temperature points.
 
 Mismatch result
 ---------------

@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 # The kit's PCells need klayout's Python.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists check-netlists layout rules model main test pytest signoff ladder-sweep crossings mismatch-compare plots lock clean
+.PHONY: all netlists check-netlists layout rules model main test pytest signoff ladder-sweep crossings mismatch-compare model-mismatch model-sine plots lock clean
 
 all: netlists
 
@@ -39,6 +39,19 @@ model: build/model/kowl.osdi
 build/model/kowl.osdi: model/kowl.va
 	mkdir -p build/model
 	openvaf model/kowl.va -o $@
+
+# MODEL RECORDS
+# Fitted cards come from the model bench, one folder a corner, and tables go to build/records/.
+MODEL_PARAMS ?= build/signoff/kowl/spec/model
+MISMATCH_RUNS ?= build/signoff/kowl/spec/linearity
+MODEL_CORNERS := typ_1p20V_27C slow_1p08V_m40C fast_1p32V_125C
+
+model-mismatch: model
+	$(PYTHON) model/model_mismatch.py $(MODEL_PARAMS)/typ_1p20V_27C/kowl_fit.mod --runs $(MISMATCH_RUNS) \
+	  --samples 500 --seed 1
+
+model-sine: model
+	$(PYTHON) model/model_sine.py $(foreach corner,$(MODEL_CORNERS),$(MODEL_PARAMS)/$(corner)/kowl_fit.mod)
 
 # MAIN JOB
 main: netlists

@@ -63,7 +63,7 @@ test: check-netlists rules pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	@echo "signoff/pending:"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

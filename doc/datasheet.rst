@@ -58,13 +58,13 @@ blocks are not drawn).
 =========================================  ==========  ==========  ==================  ================
 Row                                        Limit       Worst       Corner              Netlist
 =========================================  ==========  ==========  ==================  ================
-DNL, every code                            0.5 LSB     0.102 LSB   fast, 125 C, 1.32 V extracted ladder
+DNL, every code                            0.5 LSB     0.102 LSB   fast 125 C 1.32 V   extracted ladder
 DNL, worst of 30 mismatch samples          0.5 LSB     0.242 LSB   typical, sample 27  extracted ladder
 INL, worst of 30 mismatch samples          0.75 LSB    0.196 LSB   typical, sample 9   extracted ladder
 DNL mismatch, stretch                      0.25 LSB    0.242 LSB   typical, sample 27  extracted ladder
 Full-scale gain error against 63/64 IREF   3 %         1.12 %      fast                extracted ladder
 Full-scale change, 1.08 to 1.32 V          1 LSB       0.078 LSB   fast                extracted ladder
-Compliance at code 63                      0.25 LSB    0.092 LSB   slow (row's corner) extracted ladder
+Compliance at code 63                      0.25 LSB    0.092 LSB   slow, row's corner  extracted ladder
 Supply current, IREF excluded              70 uA       32.9 uA     typical, code 63    extracted ladder
 Settling, code 0 to 63, to 0.5 LSB         5 us        0.96 us     fast                extracted ladder
 Settling, carry 63 to 32 (own row)         5 us        0.81 us     fast                extracted ladder
@@ -78,11 +78,15 @@ Phase margin, codes 0, 1, 32 and 63        55 deg min  76.5 deg    fast, code 1 
 Code walk with enable, typical             0.5 LSB     0.055 LSB   typical             extracted ladder
 Code walk with enable, every corner        0.75 LSB    0.097 LSB   fast                extracted ladder
 IOUTL to DUMPL, settled steps              5 mV        0.14 mV     fast                extracted ladder
-Model DNL against the transistors          0.1 LSB     not built                       model
+Model DNL against the transistors          0.1 LSB     0.031 LSB   fast, code 1        model, extracted
+Model DNL (own row)                        0.5 LSB     0.105 LSB   fast                model
+Model to transistors, 5 samples (own)      0.1 LSB     0.050 LSB   typical, sample 1   model, extracted
 Ladder alone, every code                   0.5 LSB     0.188 LSB   slow                extracted ladder
 =========================================  ==========  ==========  ==================  ================
 
-The last row comes from ``signoff run signoff/kowl_ladder.toml``, the drawn
+In the model rows the model is fitted from block runs at the corner and
+compared with the whole DAC with its ladder extracted (see Behavioural
+model). The last row comes from ``signoff run signoff/kowl_ladder.toml``, the drawn
 ladder alone with its outputs held at one potential. The same run gives zero
 DRC errors, an LVS match and the ladder's area.
 
@@ -187,6 +191,45 @@ Above 27 C the off output devices leak, so the hot power-down limits are
 20 nA and 5 uA.
 
 .. image:: plots/function.png
+
+Behavioural model
+-----------------
+
+model/kowl.va (Verilog-A, compiled by OpenVAF) has the ports of the DAC and
+gives
+
+    IOUT = G IREF (b0 w0 + b1 w1 + ... + b5 w5) + I_leak
+
+with EN high, through one pole tau. Each b_k is a smooth decision of D_k
+against VDD/2, and the IREF pin is a resistance rpin. The model bench fits the
+parameters at each corner from block runs (the extracted ladder with the bias
+block for w_k, the bias, OTA and mirror for the mirror's gain, and a code
+step of the whole DAC for tau) and writes them as a model card:
+
+=========  =========================================  =============  ===============  ===============
+Parameter  Meaning                                    typ_1p20V_27C  slow_1p08V_m40C  fast_1p32V_125C
+=========  =========================================  =============  ===============  ===============
+w0         share of the ladder current, bit 0         0.015459       0.015548         0.015353
+w1         bit 1                                      0.031042       0.031173         0.030898
+w2         bit 2                                      0.062339       0.062501         0.062180
+w3         bit 3                                      0.12506        0.12520          0.12495
+w4         bit 4                                      0.25028        0.25027          0.25036
+w5         bit 5                                      0.50052        0.49990          0.50101
+gain       G, ladder current over IREF times mirror   1.0056         1.0077           1.0097
+ileak      I_leak, IOUT at code 0                     5.54 nA        5.12 nA          15.26 nA
+tau        output pole, 63 % of a 0 to 63 step        54 ns          154 ns           74 ns
+rpin       IREF pin voltage over its current          58.1 kohm      62.4 kohm        54.2 kohm
+=========  =========================================  =============  ===============  ===============
+
+The model's DC transfer agrees with the transistors to 0.031 LSB of DNL at
+every code and corner. Its single pole reaches 0.5 LSB sooner than the
+transistors, which have a slow tail after the fast part of a step, so the
+model is not meant for settling figures. Per-bit weights cannot carry the
+output mirror's gain bending with code, so under mismatch the model's INL
+spread is about a quarter below the transistors'. doc/notes.rst gives the
+500-sample mismatch record of the model (DNL yield 100 % at 0.5 LSB, 98.8 to
+99.8 % at the 0.25 LSB stretch) and the sine record (SFDR 49.6 dBc, ENOB
+6.0 bits at every corner).
 
 Curves
 ------

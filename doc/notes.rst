@@ -157,6 +157,135 @@ against 0.048. Both draws are with the ladder extracted. Note that Magic extract
 unit as its own device, so each finger draws its own mismatch; for the
 kit's per-device sigma this is equivalent to one draw of the whole unit.
 
+Behavioural model
+-----------------
+
+model/kowl.va gives IOUT = G IREF sum(b_k w_k) + I_leak through one pole.
+The model bench (``model/model_bench.py``, the command bench ``model`` of
+signoff/kowl.toml) fits it at each corner from three block runs and then
+compares it with the whole DAC's own 64-code sweep, which never enters the
+fit:
+
+- Ladder run (benches/model/ladder.sp): the extracted ladder with the real
+  bias block, code 0, each bit alone and code 63. DUMPL hangs from a copy of
+  MND and the bleed, so it follows the code as in the DAC, and IOUTL is held
+  at DUMPL's level. Gives w_k, the ladder's current over IREF, IOUTL at code
+  0 and the IREF pin's resistance.
+- Mirror run (benches/model/mirror.sp): bias, OTA and mirror with the
+  ladder's currents drawn by the bench at five shares of full scale. Gives
+  the mirror's gain and its own code-0 output.
+- Step run (benches/model/step.sp): code 0 to 63 on the whole DAC. tau is
+  the time from the code edge to 63 % of the step.
+
+``signoff sim signoff/kowl.toml model --samples 0`` (ladder extracted, about
+1.5 to 2 CPU-minutes a corner, most of it the whole DAC's sweep):
+
+=====================  =============  ===============  ===============
+Figure                 typ_1p20V_27C  slow_1p08V_m40C  fast_1p32V_125C
+=====================  =============  ===============  ===============
+DNL difference, LSB    0.011 (32)     0.014 (1)        0.031 (1)
+Model DNL, LSB         0.048          0.027            0.105
+Transistor DNL, LSB    0.054          0.040            0.102
+Model INL, LSB         0.037          0.025            0.069
+Model gain error, %    0.65           0.85             1.16
+w5, w4                 0.50052        0.49990          0.50101
+                       0.25028        0.25027          0.25036
+G                      1.0056         1.0077           1.0097
+I_leak, nA             5.54           5.12             15.26
+tau, ns                54             154              74
+=====================  =============  ===============  ===============
+
+Notes on the fit:
+
+- The worst differences at slow and fast sit at code 1, where the model's
+  code-0 current decides the step.
+- The sum of the single-bit steps is 0.13 to 0.14 LSB short of the code-63
+  step, because the ladder's total rises about 0.3 % as DUMPL rises with
+  code. That costs the model 0.05 to 0.1 % of gain, not DNL.
+- The DAC's step has a fast part (about 74 % within 60 ns at typical) and a
+  tail of several hundred ns, so the one pole at the 63 % point settles to
+  0.5 LSB in about 0.26 us against 0.8 to 1 us for the transistors. The
+  model is not meant for settling figures.
+
+Under mismatch the three runs place the blocks in the order of the DAC's top
+with the ladder first (the mirror run parks a ladder of its own on DUMPL's
+level), so a sample draws the same devices in each. The code-0 output then
+agrees within 0.01 nA in every sample, where it differed by up to 17 nA with
+the mirror run's blocks alone. Own row model_agreement_mismatch, 5 samples at
+typical (``signoff sim signoff/kowl.toml model --samples 5 --corner
+typ_1p20V_27C``): 0.014 to 0.050 LSB. The rest is the output mirror's gain
+bending with code (review case CR-6), which per-bit weights cannot carry.
+
+The bit-4 fault moves the model too. In the patched copy (the fault's
+build, ``make -B netlists layout model``) the model bench at typical gives
+model DNL 1.688 LSB against 1.697 on the transistors, w4 0.2572 and w5
+0.4868, and a DNL difference of 0.010 LSB. So the fault entry on model_dnl
+is caught only because the model reads its ladder run.
+
+Records of the model
+--------------------
+
+Both records take the cards kowl_fit.mod that the model bench writes into
+each corner's run folder. The figures below used the cards of the run above
+and, for the DAC's spread, the 30-sample folders of the clean-clone CI run:
+
+::
+
+    make model-mismatch MODEL_PARAMS=<model run>/spec/model MISMATCH_RUNS=<CI run>/spec/linearity
+    make model-sine MODEL_PARAMS=<model run>/spec/model
+
+500-sample mismatch run at typical (model figures, ``model/model_mismatch.py``,
+seed 1). Each sample draws the six weights about the typical card, once with
+the sigma of the UICM predictor (unit errors drawn independently and mapped
+through the ladder's sensitivities) and once with the covariance of the
+weights fitted to the 30 transistor samples.
+
+==================================  =========  =======
+Figure                              Predictor  DAC run
+==================================  =========  =======
+Sigma DNL, MSB step, LSB            0.081      0.074
+3 sigma DNL, LSB                    0.242      0.223
+Worst DNL of 500, LSB               0.314      0.326
+DNL yield at 0.5 LSB                100 %      100 %
+Stretch yield at 0.25 LSB           99.8 %     98.8 %
+Sigma INL, worst code, LSB          0.040      0.041
+Worst INL of 500, LSB               0.157      0.174
+INL yield at 0.75 LSB               100 %      100 %
+30-sample run within 0.25 LSB DNL   94.2 %     69.6 %
+==================================  =========  =======
+
+The weight sigmas of the two sources agree within about 10 % on the upper
+bits, and the transistor run is 5 to 15 % higher on the lower ones (each
+sigma from 30 samples is uncertain by about 13 %). The limits hold with a
+wide margin. The stretch is marginal for a whole 30-sample run: about one
+draw in three misses it with the transistors' spread, and CI's own draw met
+it by 0.008 LSB. The model's INL sigma (0.041 LSB) is below the transistors'
+(0.054 LSB) because the mirror's bending is not in per-bit weights.
+
+Sine record as in section 4.2 of "Design and Linearity Analysis of a M-2M DAC
+for Very Low Supply Voltage" (model figures, ``model/model_sine.py``): an
+ideal 6-bit quantiser, 7 cycles in 255 samples at 10 kHz (274.5 Hz), codes
+through 1 us edges, IOUT sampled 1 us before each edge.
+
+=================  ========  =========  =======  =========
+Corner             SFDR dBc  SINAD dB   THD dBc  ENOB bits
+=================  ========  =========  =======  =========
+typ_1p20V_27C      49.62     38.04      -53.21   6.03
+slow_1p08V_m40C    49.59     38.02      -53.07   6.02
+fast_1p32V_125C    49.62     38.04      -53.06   6.03
+Ideal weights      49.61     38.02      -53.11   6.02
+=================  ========  =========  =======  =========
+
+At every corner the spectrum is that of the quantiser, because the ladder's
+errors are a small part of an LSB. The paper reports 44 dB between the
+signal and the third harmonic and an ENOB of 7 bits for its standard-device
+DAC (5.7 bits for the low-threshold one). Its 7 bits follow from that 44 dB
+as (SFDR - 1.76)/6.02; the same reading of our 49.6 dB gives 7.9 bits, while
+ENOB from SINAD cannot pass 6.02 bits for a 6-bit code. This test is
+insensitive to DNL at the limit: a card with 0.5 LSB of DNL at the MSB step
+keeps SFDR at 49.6 dBc and lowers SINAD to 37.45 dB (ENOB 5.93). No spectrum
+plot was written, because matplotlib was not installed when it ran.
+
 Crossings
 ---------
 

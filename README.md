@@ -56,7 +56,9 @@ with its corner and the run that made it.
 | Code walk with enable, every corner | 0.75 LSB | 0.097 LSB | fast |
 | IOUTL to DUMPL | 5 mV | 0.14 mV | fast |
 | Ladder alone, extracted, every code (kowl_ladder.toml) | 0.5 LSB | 0.188 LSB | slow |
-| Model DNL against the transistors | 0.1 LSB | not built | |
+| Model DNL against the transistors | 0.1 LSB | 0.031 LSB | fast, code 1 |
+| Model DNL, own row | 0.5 LSB | 0.105 LSB | fast |
+| Model against the transistors, 5 mismatch samples (own row) | 0.1 LSB | 0.050 LSB | typical |
 
 The drawn ladder is 272.3 by 42.9 um (11,680 um2), DRC clean and LVS matched;
 its picture is doc/plots/ladder_layout.png. A 10 ns supply step between 1.32
@@ -64,8 +66,9 @@ and 1.08 V moves IOUT by at most 6.6 LSB, recovered within 0.2 us (droop
 bench). Each code step dips VG by up to 134 mV (carries bench). doc/notes.rst
 records the layout, the mismatch comparison, the crossings run and each
 design failure; doc/design_review.rst keeps the review cases and their runs.
-What is not built yet (the model, its row and the model's entry of the bit-4
-fault) is listed in signoff/pending.
+The Verilog-A model (model/kowl.va) is fitted at each corner from block runs
+by the model bench; doc/notes.rst keeps its 500-sample mismatch and sine
+records, made by `make model-mismatch` and `make model-sine`.
 
 ## Running it
 
@@ -88,7 +91,9 @@ kowl_ladder.
 Design runs that CI does not make are Makefile targets too: `make
 ladder-sweep` (the ladder alone over length and inversion level), `make
 crossings` (block and loop benches at the crossings of the ranges), `make
-layout` and `make rules`, and the block benches in benches/blocks/.
+layout` and `make rules`, `make model-mismatch` and `make model-sine` (the
+model's records, from a model bench run's cards), and the block benches in
+benches/blocks/.
 
 ## Sign-off
 
@@ -105,7 +110,7 @@ listed in signoff/pending, which CI prints.
 | circuits/ | one subcircuit a block, and kowl.sp wiring them; kowl_ladder.sp is typed out by gen_ladder.py |
 | layout/ | the ladder's gdstk script and the own rule script (LU.b, wide-metal spacing) |
 | benches/ | row benches (plain ngspice decks) and block benches in benches/blocks/ |
-| model/ | DNL, INL, gain, phase margin, settling and code-walk measurements |
+| model/ | the Verilog-A model and its bench, its records, and the DNL, INL, gain, phase margin, settling and code-walk measurements |
 | design/ | gm/ID and inversion-level tables, the UICM fit and the mismatch predictor |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | Python tests, with their inputs in tests/cases/ |

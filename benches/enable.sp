@@ -45,7 +45,10 @@ Xramp d0 d1 d2 d3 d4 d5 on irefr ioutr vddr 0 kowl
 
 .control
 save i(vioute) i(viourr) en vddr irefe irefr xen.vg xramp.vg
-tran 5n 40u
+* Both copies start from 0 V on every node, as at power-on, and reach power-down within 20 us. An
+* operating point of the ramp copy, with IREF flowing into an unpowered DAC, fails in half of the slow
+* mismatch samples.
+tran 5n 40u uic
 let iout_enable = i(vioute)
 let iout_ramp = i(viourr)
 let en = v(en)

@@ -386,9 +386,7 @@ Design failures
    held node to VSS; the delay node now ends at VSS. Figures from
    ``signoff sim`` of every bench at the three corners on a scratch copy
    (ladder extracted): enable and ramp peaks 0 to 0.76 %, settled within
-   2.1 to 2.7 us. At slow_1p08V_m40C the enable bench's first operating
-   point needs ngspice's transient fallback; the run completes and meets
-   its rows.
+   2.1 to 2.7 us.
 
 8. INL of the mismatch run twice the ladder's own (review case CR-6).
    Cause and fix under Mismatch result above.
@@ -416,6 +414,19 @@ Design failures
     (``signoff sim signoff/kowl.toml stability`` on a patched and a clean
     copy, ladder extracted).
 
+12. The enable bench lost half of its mismatch samples at slow_1p08V_m40C.
+    Cause: the bench's first operating point holds the ramp copy at VDD = 0
+    with IREF flowing into it, which converged at slow only through
+    ngspice's transient fallback, and in 4 of 8 mismatch samples not at all.
+    Fix: the transient starts from 0 V on every node (``uic``), as at
+    power-on; both copies reach power-down within the 20 us before their
+    event. The nominal figures moved by at most 0.004 us. Under mismatch
+    (``signoff sim signoff/kowl.toml enable --samples N``, ladder extracted)
+    every sample converged and met the enable rows: 16 samples at typical
+    (peaks 0 %, settled in 2.07 to 2.64 us), 8 at slow (peaks 0.33 to
+    1.17 %, settled in 2.20 to 2.99 us) and 8 at fast (peaks 0 %, 2.15 to
+    2.45 us). So the steering-ready detector holds under mismatch too.
+
 Open points
 -----------
 
@@ -442,6 +453,3 @@ Open points
   with the signoff run within 0.01 nA (6e-5 LSB). Raising itl2 to 400 also
   removes the fallback but makes each linearity run four times slower
   (221 s against 59 s), so the bench keeps the default.
-- The steering-ready detector was checked at typical for its margin (GC at
-  its lowest 0.574 V against a trip near 0.35 V) and held at DC at every
-  corner, but not under mismatch.

@@ -148,7 +148,10 @@ Enable and power-up
 The steering stays on DUMPL after EN rises, or after VDD comes up with EN
 high, until the output loop's gate GC has passed about 0.35 V and a
 release delay has run out. IOUT then rises without overshoot above 0.8 % of
-full scale and settles within 2.1 to 2.7 us (rows above).
+full scale and settles within 2.1 to 2.7 us (rows above). Over 8 to 16
+mismatch samples at each corner the peak stays below 1.2 % and the settling
+within 3 us (``signoff sim signoff/kowl.toml enable --samples N``, ladder
+extracted).
 
 Compliance over the corners
 ---------------------------

@@ -81,7 +81,10 @@ so.
        +0.31 LSB depending on the unit, so two choices never fail the row.
      - blocks the fault check
      - The planted fault widens the series unit from n5 to n4.
-     - Not built yet (listed in signoff/pending).
+     - Faults bit4_series_wide (spec:dnl) and bit4_series_wide_model
+       (spec:model_dnl) of signoff/kowl.toml. In a patched copy the
+       transistors gave DNL 1.57 to 1.83 LSB at typical and the model 1.69
+       LSB.
    * - DR-8
      - Against code/64 of the nominal IREF, 0.5 LSB at code 63 is 0.79%,
        below the plan's own gain budget. With EN low or without a
@@ -207,14 +210,20 @@ more (DR-9 to DR-13). Each case got the shortest run that shows it.
        wider; the widening is a one-line change in each. Tried once in a
        scratch copy: DRC and LVS clean, the extraction held 7.92 um
        fingers, ladder_dnl 1.54 to 1.65 LSB.
-     - The planted fault itself comes with the model and is listed in
-       signoff/pending.
+     - tests/faults/bit4_series_wide.patch patches both scripts, and both
+       fault entries rebuild the layout and the netlists. The faulted
+       run's cells.spice holds the two 7.92 um fingers of Xser4.
    * - DR-10
      - model_agreement alone can't tell a model that ignores its block
        runs.
      - erodes model_agreement
-     - The bit-4 fault's second entry fails the model's own DNL row.
-     - Not built yet (the model is listed in signoff/pending).
+     - The bit-4 fault's second entry fails the model's own DNL row. The
+       ladder run, the mirror run and the whole DAC place their blocks in
+       one order, so a mismatch sample draws the same devices in each.
+     - Fault bit4_series_wide_model (model DNL 1.69 LSB, w4 0.2572, w5
+       0.4868 in the patched copy), and own row model_agreement_mismatch
+       over 5 samples at typical: 0.014 to 0.050 LSB (``signoff sim
+       signoff/kowl.toml model --samples 5 --corner typ_1p20V_27C``).
    * - CR-5
      - Comments on Xmnc and XCC still gave the 1 uA keep-alive.
      - minor

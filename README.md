@@ -82,9 +82,12 @@ make main    # linearity bench at typical: prints dnl_lsb, inl_lsb and gain_erro
 
 `make test` checks that the generated netlists match their generators, runs
 the Python tests, and runs `signoff run` on every configuration in signoff/.
-A clean-clone `.ci/run` with an empty HOME took 18 min on 8 cores, shared
-with other simulations at the time (signoff on kowl.toml 16 min of it,
-kowl_ladder.toml under a minute); it ended SIGNOFF OPEN for kowl (only
+A clean-clone `.ci/run` with an empty HOME took 20 min on 8 cores (signoff
+on kowl.toml 19 min of it, 12 min for the rows and 7 min for the four planted
+faults; kowl_ladder.toml under a minute). Both configurations ended SIGNOFF
+PASS with signoff/pending empty, and all five planted faults (OTA inputs,
+logic outputs and the bit-4 unit twice in kowl.toml, the steering drain in
+kowl_ladder.toml) were caught.toml under a minute); it ended SIGNOFF OPEN for kowl (only
 model_agreement open, both planted faults caught) and SIGNOFF PASS for
 kowl_ladder.
 

@@ -87,9 +87,7 @@ on kowl.toml 19 min of it, 12 min for the rows and 7 min for the four planted
 faults; kowl_ladder.toml under a minute). Both configurations ended SIGNOFF
 PASS with signoff/pending empty, and all five planted faults (OTA inputs,
 logic outputs and the bit-4 unit twice in kowl.toml, the steering drain in
-kowl_ladder.toml) were caught.toml under a minute); it ended SIGNOFF OPEN for kowl (only
-model_agreement open, both planted faults caught) and SIGNOFF PASS for
-kowl_ladder.
+kowl_ladder.toml) were caught.
 
 Design runs that CI does not make are Makefile targets too: `make
 ladder-sweep` (the ladder alone over length and inversion level), `make

@@ -49,8 +49,9 @@ def main(argv=None):
     parser.add_argument("run", help="folder of the run's samples, each holding lin.dat")
     parser.add_argument("--length", type=float, default=8.0, help="unit L in um")
     parser.add_argument("--inversion", type=float, default=54.3, help="i_f of the drawn unit (W 14.4 um)")
+    parser.add_argument("--corner", default="typ_1p20V_27C", help="corner of the samples, as in the run folders")
     args = parser.parse_args(argv)
-    paths = sorted(Path(args.run).glob("*sample_*/lin.dat"))
+    paths = sorted(Path(args.run).glob(f"{args.corner}_sample_*/lin.dat"))
     try:
         figures = compare(paths, args.length, args.inversion)
     except (ValueError, wrdata.InputError) as error:

@@ -313,7 +313,9 @@ outputs held at 0.45 V (benches/ladder.sp). The ladder alone reads worse
 when cold, because the DAC holds its outputs near LIFT + 0.25 V at -40 C and
 the bench holds them higher. The bias block bench gives VX - LIFT of 0.24 to
 0.27 V at -40 C and 0.38 to 0.44 V at 125 C, and the OTA block bench 70 to
-81 deg. This run was made before the steering-ready change of the logic.
+81 deg. The first run was made before the steering-ready change of the
+logic; the run on the final circuits (1.5 min on 8 cores) repeated every
+figure of the table.
 
 Design failures
 ---------------

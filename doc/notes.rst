@@ -286,6 +286,23 @@ insensitive to DNL at the limit: a card with 0.5 LSB of DNL at the MSB step
 keeps SFDR at 49.6 dBc and lowers SINAD to 37.45 dB (ENOB 5.93). No spectrum
 plot was written, because matplotlib was not installed when it ran.
 
+Planted faults
+--------------
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy
+before it reruns the named check. In the final clean-clone CI run every one
+was caught:
+
+=======================  =====================  ============================================
+Fault                    Check                  Caught by (CI run)
+=======================  =====================  ============================================
+ota_inputs_swapped       spec:phase_margin      pm_deg -180 to 37.6 deg at typical
+logic_bit0_swapped       spec:function_typical  1.49 LSB at typical
+bit4_series_wide         spec:dnl               1.56 to 1.85 LSB at all 12 points
+bit4_series_wide_model   spec:model_dnl         model DNL 1.55 to 1.84 LSB at the 3 corners
+ladder_drain_off_strap   lvs (kowl_ladder)      IOUTL lacks one drain, one net unmatched
+=======================  =====================  ============================================
+
 Crossings
 ---------
 

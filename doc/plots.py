@@ -29,6 +29,13 @@ def linearity_curves(path):
     return dnl, inl
 
 
+def save(figure, axes, path, which="major"):
+    for axis in axes:
+        axis.grid(alpha=0.3, which=which)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 CORNERS = {TYPICAL: ("typical", "k"), "slow_1p08V_m40C": ("slow", "tab:blue"),
            "fast_1p32V_125C": ("fast", "tab:red")}
 
@@ -46,10 +53,7 @@ def plot_transfer(run, out):
     bottom.set_xlabel("code")
     top.set_title("Transfer at the three corners")
     top.legend(fontsize=7)
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "transfer.png")
+    save(figure, (top, bottom), out / "transfer.png")
 
 
 # LINEARITY
@@ -69,10 +73,7 @@ def plot_linearity(run, out):
     bottom.set_xlabel("code")
     top.set_title(f"Three corners (colours) and {len(folders)} mismatch samples at typical (grey)")
     top.legend(loc="lower right", fontsize=7)
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "linearity.png")
+    save(figure, (top, bottom), out / "linearity.png")
 
 
 # SETTLING
@@ -85,10 +86,7 @@ def plot_settling(run, out):
     bottom.set_ylabel("VG (V)")
     bottom.set_xlabel("time (us)")
     top.set_title("Code 63 to 0 and back to 63, typical corner")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "settling.png")
+    save(figure, (top, bottom), out / "settling.png")
 
 
 # LOOP GAIN
@@ -105,10 +103,7 @@ def plot_loop_gain(run, out):
     bottom.set_xlabel("frequency (Hz)")
     top.set_title("Output loop, typical corner")
     top.legend(fontsize=7)
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(out / "loop_gain.png")
+    save(figure, (top, bottom), out / "loop_gain.png", which="both")
 
 
 # CODE WALK
@@ -121,9 +116,7 @@ def plot_function(run, out):
     axis.set_xlabel("time (us)")
     axis.set_title("Code walk with enable, typical corner")
     axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "function.png")
+    save(figure, (axis,), out / "function.png")
 
 
 # COMPLIANCE
@@ -145,9 +138,7 @@ def plot_compliance(run, out):
     axis.set_ylabel("IOUT change at code 63 (LSB)")
     axis.set_title("Compliance, 0.3 V to VDD - 0.3 V")
     axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "compliance.png")
+    save(figure, (axis,), out / "compliance.png")
 
 
 def main():

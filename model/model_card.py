@@ -154,3 +154,11 @@ def osdi_path(path=None):
     if not path.is_file():
         raise SimulationError(f"compiled model missing: {path} (make model)")
     return path.resolve()
+
+
+def table(rows, header):
+    """Plain-text table with a dashed rule under the header."""
+    widths = [max(len(str(row[k])) for row in [header] + rows) for k in range(len(header))]
+    lines = ["  ".join(str(value).ljust(width) for value, width in zip(row, widths)).rstrip() for row in [header] + rows]
+    lines.insert(1, "  ".join("-" * width for width in widths))
+    return lines

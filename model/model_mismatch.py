@@ -245,13 +245,6 @@ def linearity_rows(figures):
     return [(label, cell(name, "predictor"), cell(name, "dac_run")) for label, name in rows]
 
 
-def table(rows, header):
-    widths = [max(len(str(row[k])) for row in [header] + rows) for k in range(len(header))]
-    lines = ["  ".join(str(value).ljust(width) for value, width in zip(row, widths)).rstrip() for row in [header] + rows]
-    lines.insert(1, "  ".join("-" * width for width in widths))
-    return lines
-
-
 def report(context, figures, weight_sigma, notes):
     lines = [f"KOWL model mismatch run at {CORNER}, model figures (Verilog-A model in ngspice)",
              f"card {context['card']}, {context['samples']} samples a source, seed {context['seed']}",
@@ -261,14 +254,14 @@ def report(context, figures, weight_sigma, notes):
         if values is not None:
             values["three_dnl"] = 3 * values["sigma_dnl_worst"]
             values["three_inl"] = 3 * values["sigma_inl_worst"]
-    lines += table(linearity_rows(figures), ("Figure", "Predictor", "DAC run"))
+    lines += model_card.table(linearity_rows(figures), ("Figure", "Predictor", "DAC run"))
     lines.append("")
     lines.append("Relative weight sigma, % of each bit")
     rows = []
     for k in range(BITS):
         rows.append((f"w{k}",) + tuple("FAILED" if sigma is None else f"{100 * sigma[k]:.3f}"
                                       for sigma in (weight_sigma.get("predictor"), weight_sigma.get("dac_run"))))
-    lines += table(rows, ("Bit", "Predictor", "DAC run"))
+    lines += model_card.table(rows, ("Bit", "Predictor", "DAC run"))
     lines.append("")
     lines += notes
     return lines

@@ -153,13 +153,6 @@ def row(corner, source, values):
             f"{values['thd_dbc']:.2f}", f"{values['enob_bits']:.3f}")
 
 
-def table(rows, header):
-    widths = [max(len(str(entry[k])) for entry in [header] + rows) for k in range(len(header))]
-    lines = ["  ".join(str(value).ljust(width) for value, width in zip(entry, widths)).rstrip() for entry in [header] + rows]
-    lines.insert(1, "  ".join("-" * width for width in widths))
-    return lines
-
-
 def plot(spectra, path):
     """Spectrum of each corner's card, or the reason there is none."""
     try:
@@ -231,7 +224,7 @@ def main(argv=None):
              f"{SOURCE_OHM / 1e3:g} kohm, IOUT into {LOAD_OHM / 1e3:g} kohm and {LOAD_F * 1e15:g} fF, "
              f"sampled {SAMPLE_LEAD_S * 1e6:g} us before each edge",
              f"THD over harmonics 2 to {HARMONICS}, ENOB = (SINAD - 1.76)/6.02", ""]
-    lines += table(rows, ("Corner", "Source", "SFDR dBc", "Spur order", "SINAD dB", "THD dBc", "ENOB bits"))
+    lines += model_card.table(rows, ("Corner", "Source", "SFDR dBc", "Spur order", "SINAD dB", "THD dBc", "ENOB bits"))
     lines.append("")
     lines += notes
     record = Path(args.record)

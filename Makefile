@@ -54,7 +54,8 @@ model-sine: model
 	$(PYTHON) model/model_sine.py $(foreach corner,$(MODEL_CORNERS),$(MODEL_PARAMS)/$(corner)/kowl_fit.mod)
 
 # MAIN JOB
-main: netlists
+# The benches simulate the drawn ladder's extraction and load the compiled model.
+main: netlists layout model
 	signoff sim signoff/kowl.toml linearity --corner typ_1p20V_27C --samples 0 --at temp=27 -j $(JOBS)
 
 # TESTS

@@ -9,7 +9,7 @@ import numpy as np
 
 import predictor
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "measure"))
 import linearity  # noqa: E402
 import wrdata  # noqa: E402
 

@@ -66,7 +66,7 @@ so.
        phase-margin script reads 245 or 65 degrees, or on a latched point
        with no unity crossing that voids the run.
      - blocks the fault check
-     - model/loopgain.py prints pm_deg = -180 whenever the low-frequency loop
+     - measure/loopgain.py prints pm_deg = -180 whenever the low-frequency loop
        gain is not positive or never crosses unity. Since the steering-ready
        logic the latched point leaves IOUTL floating, so the stability
        bench also puts 10 Gohm from every node to ground.

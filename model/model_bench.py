@@ -11,10 +11,11 @@ from string import Template
 
 import numpy as np
 
-import linearity
-import wrdata
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+import linearity  # noqa: E402
+import wrdata  # noqa: E402
+
 TEMPLATES = ROOT / "benches" / "model"
 TOP = ROOT / "circuits" / "kowl.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

@@ -8,11 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-import linearity
 import model_card
-import wrdata
 
 ROOT = model_card.ROOT
+sys.path.insert(0, str(ROOT / "measure"))
+import linearity  # noqa: E402
+import wrdata  # noqa: E402
 sys.path.insert(0, str(ROOT / "design"))
 sys.path.insert(0, str(ROOT / "circuits"))
 import gen_ladder  # noqa: E402

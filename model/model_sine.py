@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 
 import model_card
-import wrdata
 
 ROOT = model_card.ROOT
+sys.path.insert(0, str(ROOT / "measure"))
+import wrdata  # noqa: E402
 BITS = model_card.BITS
 TOP_CODE = model_card.CODES - 1
 SAMPLES = 255                      # record length M

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "measure"))
 
 import droop  # noqa: E402
 import wrdata  # noqa: E402
@@ -138,7 +138,7 @@ def test_garbled_file_fails(tmp_path, damage):
 
 # COMMAND LINE
 def run(*arguments, cwd=None):
-    return subprocess.run([sys.executable, str(ROOT / "model" / "droop.py"), *map(str, arguments)],
+    return subprocess.run([sys.executable, str(ROOT / "measure" / "droop.py"), *map(str, arguments)],
                           capture_output=True, text=True, cwd=cwd)
 
 

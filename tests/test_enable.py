@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "measure"))
 
 import enable  # noqa: E402
 import wrdata  # noqa: E402
@@ -137,7 +137,7 @@ def test_garbled_file_fails(tmp_path, damage):
 
 # COMMAND LINE
 def run(*arguments, cwd=None):
-    return subprocess.run([sys.executable, str(ROOT / "model" / "enable.py"), *map(str, arguments)],
+    return subprocess.run([sys.executable, str(ROOT / "measure" / "enable.py"), *map(str, arguments)],
                           capture_output=True, text=True, cwd=cwd)
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "measure"))
 
 import function_check  # noqa: E402
 import wrdata  # noqa: E402
@@ -184,7 +184,7 @@ def test_missing_setting_fails(tmp_path, monkeypatch, missing):
 
 # COMMAND LINE
 def run(*arguments, environment=None):
-    return subprocess.run([sys.executable, str(ROOT / "model" / "function_check.py"), *map(str, arguments)],
+    return subprocess.run([sys.executable, str(ROOT / "measure" / "function_check.py"), *map(str, arguments)],
                           capture_output=True, text=True, env=environment)
 
 

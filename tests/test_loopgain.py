@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "measure"))
 
 import loopgain  # noqa: E402
 import wrdata  # noqa: E402
@@ -170,7 +170,7 @@ def test_probe_left_on_in_second_sweep_fails(tmp_path):
 
 # COMMAND LINE
 def run(*paths):
-    return subprocess.run([sys.executable, str(ROOT / "model" / "loopgain.py"), *map(str, paths)],
+    return subprocess.run([sys.executable, str(ROOT / "measure" / "loopgain.py"), *map(str, paths)],
                           capture_output=True, text=True)
 
 

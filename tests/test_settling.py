@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "measure"))
 
 import settling  # noqa: E402
 import wrdata  # noqa: E402
@@ -121,7 +121,7 @@ def test_garbled_file_fails(tmp_path, damage):
 
 # COMMAND LINE
 def run(*arguments):
-    return subprocess.run([sys.executable, str(ROOT / "model" / "settling.py"), *map(str, arguments)],
+    return subprocess.run([sys.executable, str(ROOT / "measure" / "settling.py"), *map(str, arguments)],
                           capture_output=True, text=True)
 
 
@@ -137,7 +137,7 @@ def test_command_prints_figures(tmp_path):
 @pytest.mark.parametrize("arguments", [["absent.dat", "--edge", "1e-5"], ["settle.dat"]])
 def test_command_fails_without_input(tmp_path, arguments):
     write(tmp_path / "settle.dat", *record(rising))
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "settling.py"), *arguments],
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "settling.py"), *arguments],
                             cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout

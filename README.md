@@ -111,7 +111,8 @@ listed in signoff/pending, which CI prints.
 | circuits/ | one subcircuit a block, and kowl.sp wiring them; kowl_ladder.sp is typed out by gen_ladder.py |
 | layout/ | the ladder's gdstk script and the own rule script (LU.b, wide-metal spacing) |
 | benches/ | row benches (plain ngspice decks) and block benches in benches/blocks/ |
-| model/ | the Verilog-A model and its bench, its records, and the DNL, INL, gain, phase margin, settling and code-walk measurements |
+| model/ | the Verilog-A model, its bench, fit and records |
+| measure/ | the benches' measurements: DNL, INL, gain, phase margin, settling, carries, enable, droop and the code walk |
 | design/ | gm/ID and inversion-level tables, the UICM fit and the mismatch predictor |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | Python tests, with their inputs in tests/cases/ |

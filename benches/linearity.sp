@@ -37,6 +37,11 @@ Xwire iout 0 cparasitic c=100f
 Xdut d0 d1 d2 d3 d4 d5 en iref iout vdd 0 kowl
 
 .control
+* The sweep's first point repeats this operating point from nothing; every later point must
+* converge from the point before without a fallback.
+echo "linearity: operating point at code 0"
+op
+echo "linearity: code sweep"
 dc Vcode 0 63 1
 let iout = i(viout)
 let iref = i(viref)

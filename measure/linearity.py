@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
 
 import argparse
+import re
 
 import numpy as np
 
 import wrdata
 
 CODES = 64
+
+# Marks that the linearity deck echoes before its code-0 operating point and before its sweep
+OP_MARK = "linearity: operating point at code 0"
+SWEEP_MARK = "linearity: code sweep"
+FALLBACK = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping|Transient op started")
 
 
 def curves(iout):
@@ -50,8 +56,31 @@ def read_sweep(path):
     return values[:, 0], values[:, 1]
 
 
-def measure(path):
-    return figures(*read_sweep(path))
+def fallbacks(path):
+    """Fallbacks that the sweep started beyond those of its first point.
+
+    The sweep's first point starts from nothing, as the separate operating point before it does, so
+    it may take the same fallbacks. Every other point must converge from the one before.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise wrdata.InputError(f"cannot read {path}: {error.strerror}")
+    marks = [number for number, line in enumerate(lines) if line.strip() in (OP_MARK, SWEEP_MARK)]
+    if [lines[number].strip() for number in marks] != [OP_MARK, SWEEP_MARK]:
+        raise wrdata.InputError(f"{path}: expected the marks '{OP_MARK}' and '{SWEEP_MARK}' once each, in order")
+    start, sweep = marks
+    first = sum(bool(FALLBACK.search(line)) for line in lines[start:sweep])
+    later = sum(bool(FALLBACK.search(line)) for line in lines[sweep:])
+    return max(later - first, 0)
+
+
+def measure(path, log=None):
+    results, notes = figures(*read_sweep(path))
+    if log is not None:
+        results["fallbacks"] = fallbacks(log)
+    return results, notes
 
 
 def main():
@@ -60,8 +89,9 @@ def main():
         "IOUT at code 63 (offset included) against 63/64 of the IREF pin current at that code."
     )
     parser.add_argument("path", help="output of 'wrdata FILE iout iref' over the codes 0 to 63, currents in A")
+    parser.add_argument("--log", help="ngspice log of the run; prints the fallbacks of the sweep past its first point")
     arguments = parser.parse_args()
-    wrdata.run(lambda: measure(arguments.path))
+    wrdata.run(lambda: measure(arguments.path, arguments.log))
 
 
 if __name__ == "__main__":

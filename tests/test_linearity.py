@@ -138,6 +138,42 @@ def test_garbled_file_fails(tmp_path, damage):
         linearity.measure(path)
 
 
+# FALLBACK COUNT
+def log(path, before, after, marks=(linearity.OP_MARK, linearity.SWEEP_MARK)):
+    gmin = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+    lines = ["Circuit: * KOWL linearity", marks[0]] + gmin * before + [marks[1]] + gmin * after
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("before, after, expected", [(0, 0, 0), (1, 1, 0), (0, 2, 2), (1, 4, 3), (2, 1, 0)])
+def test_fallbacks_past_the_first_point(tmp_path, before, after, expected):
+    assert linearity.fallbacks(log(tmp_path / "run.log", before, after)) == expected
+
+
+def test_every_kind_of_fallback_counts(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join([linearity.OP_MARK, linearity.SWEEP_MARK, "Note: Starting true gmin stepping",
+                               "Note: Starting source stepping", "Transient op started",
+                               "Note: Starting spice3 gmin stepping", "Note: True gmin stepping completed"]))
+    assert linearity.fallbacks(path) == 4
+
+
+@pytest.mark.parametrize("marks", [(), (linearity.SWEEP_MARK,), (linearity.SWEEP_MARK, linearity.OP_MARK),
+                                   (linearity.OP_MARK, linearity.SWEEP_MARK, linearity.SWEEP_MARK)],
+                         ids=["none", "sweep only", "reversed", "twice"])
+def test_log_without_its_marks_fails(tmp_path, marks):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(("Note: Starting dynamic gmin stepping",) + marks))
+    with pytest.raises(wrdata.InputError):
+        linearity.fallbacks(path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(wrdata.InputError, match="cannot read"):
+        linearity.fallbacks(tmp_path / "absent.log")
+
+
 # COMMAND LINE
 def run(*arguments):
     return subprocess.run([sys.executable, str(ROOT / "measure" / "linearity.py"), *map(str, arguments)],
@@ -150,6 +186,13 @@ def test_command_prints_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert set(figures) == {"dnl_lsb", "inl_lsb", "gain_error_pct", "iout0_na", "lsb_na"}
     assert float(figures["dnl_lsb"]) == pytest.approx(1.32 * 63 / 63.32 - 1, rel=1e-5)
+
+
+def test_command_prints_fallbacks_with_a_log(tmp_path):
+    result = run(write(tmp_path / "lin.dat", ladder([1, 2, 4, 8, 16, 32])), "--log", log(tmp_path / "run.log", 1, 3))
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert figures["fallbacks"] == "2"
 
 
 def test_command_fails_on_missing_file(tmp_path):

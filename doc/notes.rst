@@ -446,14 +446,122 @@ Design failures
     1.17 %, settled in 2.20 to 2.99 us) and 8 at fast (peaks 0 %, 2.15 to
     2.45 us). So the steering-ready detector holds under mismatch too.
 
+13. Every code step glitched (review case RS-5).
+    Cause: the steering gates fell through their 0.5 um pull-downs in about
+    1 ns and rose through the transmission gates from VG in about 20 ns.
+    The falling gates pushed their channel charge into IOUTL as a spike of
+    up to 150 uA at 63 to 0 (the ladder's current into IOUTL in the scratch
+    run with VG held, below), far faster than the output loop, and between the two
+    edges both devices of a pair were nearly off. Holding VG with an ideal
+    source at its DC value hardly changed the glitch, so most of it came
+    from the steering, not from the VG dip.
+    Fix: each steering line has a NOR gate of its own, with the other line
+    of the pair as its second input, a 0.15/10 um PMOS limiting its rising
+    edge, a 0.15/4 um NMOS limiting its falling edge and 0.3 pF on the
+    line. A pair now passes through S = SB = 0, where the PMOS halves of
+    both transmission gates hold both steering gates at VG, so the gate
+    that turns on is up before the other falls (make before break). At
+    typical the falling line takes about 0.1 us and the rising one about
+    0.35 us to half the supply.
+
+    Carries bench at typical (``signoff sim signoff/kowl.toml carries
+    --corner typ_1p20V_27C --samples 0``, extracted ladder), before and
+    after, and the same steps with VG held (scratch copy of the bench's
+    deck with VG tied to its DC value of 0.579 V, holds of 4 us):
+
+    ==========  ========================  ========================  ==================
+    Step        Excursion (LSB),          Impulse (LSB us),         VG dip (mV),
+                before / after            before / after            before / after
+    ==========  ========================  ========================  ==================
+    63 to 32    20.57 / 4.46              -1.05 / 8.06              101.6 / 43.9
+    32 to 31    7.06 / 8.74               -2.69 / -1.76             131.0 / 60.7
+    31 to 32    9.78 / 14.58              -2.54 / -3.81             132.0 / 61.0
+    32 to 63    5.94 / 4.18               -4.85 / -13.82            101.4 / 43.4
+    63 to 0     32.36 / 3.15              2.84 / 21.65              130.2 / 62.1
+    ==========  ========================  ========================  ==================
+
+    ==========  ========================  ========================
+    VG held     Excursion (LSB),          Impulse (LSB us),
+                before / after            before / after
+    ==========  ========================  ========================
+    63 to 32    20.08 / 0.09              1.02 / 9.29
+    32 to 31    11.01 / 7.36              -0.16 / 0.76
+    31 to 32    10.34 / 3.03              0.02 / -0.40
+    32 to 63    7.74 / 1.53               -0.99 / -9.20
+    63 to 0     31.98 / 0.01              2.83 / 20.40
+    ==========  ========================  ========================
+
+    The impulse of the large steps grows because the current now moves
+    over 0.3 to 0.5 us instead of tens of ns; it stays inside the span. The
+    excursion is the figure of the rows glitch_63_32, glitch_63_0,
+    glitch_32_31 and glitch_31_32 (2 LSB each). With VG held the rows of
+    the two large steps are met at every corner (63 to 32: 0.09, 0.02 and
+    0.13 LSB, 63 to 0: 0.01, 0.01 and 0.004 LSB at typical, slow and fast).
+    On the whole DAC every step still moves VG by 43 to 75 mV, which the
+    replica alone restores, so no glitch row is met there yet (63 to 32:
+    4.46, 2.66 and 4.80 LSB, 63 to 0: 3.15, 1.99 and 1.82 LSB, 32 to 31:
+    8.74, 21.09 and 5.62 LSB, 31 to 32: 14.58, 24.48 and 8.73 LSB).
+    Settling rows after the change: settling 0.84, 1.87 and 1.01 us, the
+    carries 0.90 to 1.72 us, all at typical, slow and fast. With EN low
+    the supply current at fast_1p32V_125C rose from 0.73 to 1.11 uA, the
+    leakage of the added gates (function bench); at typical it is
+    0.016 uA.
+
+14. The one-LSB carries keep a glitch of 1.3 to 8.5 LSB with VG held.
+    Cause: the ladder itself. Run: the extracted ladder alone at typical
+    with VG and LIFT held, both outputs at 0.43 V and the steering gates
+    forced. At codes 31 and 32 IOUTL is 30.98 and 32.02 LSB. With both
+    gates of all six pairs at VG it is 34.83 LSB, and with both 0.1 V
+    below VG it is 24.7 LSB. A pair with both devices on has twice the
+    conductance in its 2M leg, so the division moves. Any path from code
+    31 to 32 rises towards 34.8 LSB (make before break) or falls far below
+    31 LSB (break before make), unless both gates
+    cross within about 40 mV of VG. The gate that turns on is charged
+    through a PMOS half alone, in about 30 ns at fast and 250 ns at slow,
+    so no fixed timing of S and SB hits that window at every corner.
+    Attempts, each a scratch run of the carries deck with VG
+    held, excursions at 32 to 31 and 31 to 32:
+
+    - Ideal S and SB (sources in place of the logic), falling edges 1 ns,
+      rising edges after 200 ns over 300 ns: 6.22 and 3.19 LSB (typical).
+      After 30 ns over 30 ns: 15.78 and 11.19 LSB.
+    - NOR drivers, 0.15 pF lines, no limit on the falling edge: 6.31 and
+      3.05 LSB (typical), 11.96 and 17.23 (slow), 6.72 and 4.29 (fast).
+      With 40 fF and 80 fF lines at typical: 19.75 and 18.75, 7.95 and
+      11.62 LSB.
+    - 0.3 pF lines, no limit on the falling edge: 7.60 and 3.32 (typical),
+      6.55 and 6.04 (slow), 6.60 and 4.16 LSB (fast).
+    - 0.3 pF lines, falling edge through 0.15/4 um (the design): 7.36 and
+      3.03 (typical), 5.81 and 8.45 (slow), 6.64 and 1.32 LSB (fast).
+    - The same with 0.15/10 um on the falling edge: 12.73 and 16.08 LSB
+      (fast), because the other line starts to rise before the PMOS halves
+      turn on.
+    - 0.45 pF lines with the falling-edge limit: 7.56 and 3.69 (typical),
+      6.52 and 5.75 LSB (slow).
+    - A 0.2 pF delay in the cross-coupling, so that the rising line waits
+      for the turning-on gate: 6.23 and 2.48 LSB at typical, but the slow
+      corner found no operating point, so it was dropped.
+
+    The rows glitch_32_31 and glitch_31_32 stay unmet. Meeting them needs
+    a change in the ladder's steering switches, for example the two gates
+    of a pair driven as a differential pair around VG.
+
 Open points
 -----------
 
-- The VG dip at code steps (100 to 134 mV) and the wrong-way move at the
-  31 to 32 carry (8 LSB typical, 15 to 22 LSB slow) stay. Switch sizes do
-  not change the charge drawn, and charge sharing within a pair needs new
-  control lines; the carries bench prints both, and every carry settles
-  within 0.93 us.
+- The VG dip at code steps (43 to 75 mV since the slow steering edges,
+  100 to 134 mV before) and the glitch of the one-LSB carries stay (see
+  failures 13 and 14). The VG dip needs a driver on VG, because the
+  replica alone restores it.
+- The enable bench's ramp copy at slow_1p08V_m40C waits with VDD at 0, and
+  its IREF pin follows VCN, which discharges slowly (0.136 V at 5 us,
+  0.116 V at 20 us). The bench's idle check allows 5 mV over the last
+  quarter of the wait. It reads 5.11 mV since the steering change
+  (``signoff sim signoff/kowl.toml enable``), so the enable rows are not
+  measured at that corner. A scratch copy of the same deck with the
+  former logic read 4.69 mV, and one with the new logic and a 35 us wait
+  5.66 mV, so a longer wait does not help. VCN has no path to a rail
+  while the supply is off.
 
 - Compliance away from the row's corner. The row is set at 1.08 V, slow,
   -40 C, where the extracted ladder gives 0.092 LSB. At typical the change

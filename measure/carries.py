@@ -90,11 +90,15 @@ def carries(time, iout, vg, steps):
         overshoot, wrong_way, impulse = glitch(t, i, edge, initial, final, np.sign(stop - start), lsb)
         name = f"{start}_{stop}"
         figures[f"settle_{name}_us"] = results["settle_us"]
-        figures[f"glitch_peak_{name}_lsb"] = max(overshoot, wrong_way)
+        # Past the final value on one side and behind the initial value on the other, so outside the span
+        # of the two settled levels. The datasheet calls the same figure the glitch peak.
+        figures[f"excursion_{name}_lsb"] = max(overshoot, wrong_way)
+        figures[f"glitch_peak_{name}_lsb"] = figures[f"excursion_{name}_lsb"]
         figures[f"wrong_way_{name}_lsb"] = wrong_way
         figures[f"glitch_impulse_{name}_lsb_us"] = impulse
         figures[f"vg_dip_{name}_mv"] = results["vg_dip_mv"]
-        notes.append(f"step {start} to {stop}: {measured:.4g} LSB, overshoot {overshoot:.3g} LSB")
+        notes.append(f"step {start} to {stop}: {measured:.4g} LSB, overshoot {overshoot:.3g} LSB, "
+                     f"wrong way {wrong_way:.3g} LSB")
     return figures, notes
 
 
@@ -107,9 +111,10 @@ def measure(path, steps):
 def main():
     parser = argparse.ArgumentParser(
         description="For each code step: the time until IOUT stays within 0.5 LSB of its final value, the "
-        "largest excursion outside the span between the initial and final values (glitch peak), the "
-        "excursion behind the initial value against the step (wrong way), the area of IOUT against an ideal "
-        "step at the edge, and the drop of VG. One LSB is the code-63 level of the same record over 63."
+        "largest excursion above the higher or below the lower of the two settled levels (excursion, also "
+        "printed as the glitch peak), the part of it behind the initial value against the step (wrong way), "
+        "the area of IOUT against an ideal step at the edge, and the drop of VG. One LSB is the code-63 level "
+        "of the same record over 63."
     )
     parser.add_argument("path", help="output of 'wrdata FILE iout vg' from a transient, IOUT in A and VG in V")
     parser.add_argument("--steps", nargs="+", required=True, metavar="FROM:TO@TIME",

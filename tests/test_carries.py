@@ -71,11 +71,13 @@ def test_known_steps(tmp_path):
     # 63 to 32 rises to 72, 9 LSB above where it started
     assert figures["wrong_way_63_32_lsb"] == pytest.approx(9, abs=0.05)
     assert figures["glitch_peak_63_32_lsb"] == pytest.approx(9, abs=0.05)
+    assert figures["excursion_63_32_lsb"] == figures["glitch_peak_63_32_lsb"]
     assert figures["settle_63_32_us"] == pytest.approx(band_exit(40) * 1e6, rel=2e-3)
     assert figures["glitch_impulse_63_32_lsb_us"] == pytest.approx((40 * np.e * WIDTH + 31 * TAU) * 1e6, rel=2e-3)
 
     # 32 to 31 undershoots its final value by 11 LSB and never moves up
     assert figures["glitch_peak_32_31_lsb"] == pytest.approx(11, abs=0.05)
+    assert figures["excursion_32_31_lsb"] == figures["glitch_peak_32_31_lsb"]
     assert figures["wrong_way_32_31_lsb"] == 0
     assert figures["settle_32_31_us"] == pytest.approx(band_exit(11) * 1e6, rel=2e-3)
     assert figures["glitch_impulse_32_31_lsb_us"] == pytest.approx((-11 * np.e * WIDTH + TAU) * 1e6, rel=2e-3)
@@ -83,6 +85,7 @@ def test_known_steps(tmp_path):
     # 31 to 32 falls 8 LSB below its final value, 7 below code 31
     assert figures["wrong_way_31_32_lsb"] == pytest.approx(7, abs=0.05)
     assert figures["glitch_peak_31_32_lsb"] == pytest.approx(7, abs=0.05)
+    assert figures["excursion_31_32_lsb"] == figures["glitch_peak_31_32_lsb"]
     assert figures["settle_31_32_us"] == pytest.approx(band_exit(8) * 1e6, rel=2e-3)
     assert figures["glitch_impulse_31_32_lsb_us"] == pytest.approx((-8 * np.e * WIDTH - TAU) * 1e6, rel=2e-3)
 
@@ -118,6 +121,17 @@ def test_each_glitch_stays_in_its_own_step(tmp_path, first, second):
     figures, _ = measure(tmp_path, shapes=shapes)
     assert figures["glitch_peak_32_31_lsb"] == pytest.approx(-first, abs=0.05)
     assert figures["wrong_way_31_32_lsb"] == pytest.approx(-second - 1, abs=0.05)
+
+
+@pytest.mark.parametrize("behind, past", [(6.0, 2.0), (2.0, 6.0)])
+def test_excursion_is_the_larger_side(tmp_path, behind, past):
+    time, iout, vg = record(dict(SHAPES, **{"31_32": (31, 32, 0.0, 0.06)}))
+    after = np.maximum(time - EDGES["31_32"], 0)
+    iout -= (behind + 1) * LSB * bump(after, 0.05e-6)
+    iout += past * LSB * bump(np.maximum(after - 1e-6, 0), 0.05e-6)
+    figures, _ = carries.measure(write(tmp_path / "carries.dat", time, iout, vg), STEPS)
+    assert figures["wrong_way_31_32_lsb"] == pytest.approx(behind, abs=0.05)
+    assert figures["excursion_31_32_lsb"] == pytest.approx(max(behind, past), abs=0.05)
 
 
 # UNJUDGED RECORDS
@@ -187,7 +201,7 @@ def test_command_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["wrong_way_31_32_lsb"]) == pytest.approx(7, abs=0.05)
-    assert len(figures) == 15
+    assert len(figures) == 18
 
 
 @pytest.mark.parametrize("arguments", [["absent.dat", "--steps", *STEPS], ["carries.dat"]])

@@ -505,7 +505,10 @@ Design failures
     carries 0.90 to 1.72 us, all at typical, slow and fast. With EN low
     the supply current at fast_1p32V_125C rose from 0.73 to 1.11 uA, the
     leakage of the added gates (function bench); at typical it is
-    0.016 uA.
+    0.016 uA. The model bench's step pole rose from 54 to 423 ns at
+    typical, because the current now moves with the steering edges; its
+    DNL agreement is 0.011 LSB (``signoff sim signoff/kowl.toml model
+    --corner typ_1p20V_27C --samples 0``).
 
 14. The one-LSB carries keep a glitch of 1.3 to 8.5 LSB with VG held.
     Cause: the ladder itself. Run: the extracted ladder alone at typical

@@ -541,6 +541,12 @@ Design failures
       turn on.
     - 0.45 pF lines with the falling-edge limit: 7.56 and 3.69 (typical),
       6.52 and 5.75 LSB (slow).
+    - NMOS gate capacitance on each line besides the falling-edge limit,
+      so that the rising line lingers near the pull-down's threshold and
+      the falling gate leaves VG slowly (typical): 10/2 um alone 3.64 and
+      9.64 LSB, 5/2 um with 0.1 pF 2.06 and 7.17, 5/2 um with 0.2 pF 6.90
+      and 3.37, 2.5/2 um with 0.3 pF 7.46 and 3.26. A later crossing helps
+      one direction and costs the other.
     - A 0.2 pF delay in the cross-coupling, so that the rising line waits
       for the turning-on gate: 6.23 and 2.48 LSB at typical, but the slow
       corner found no operating point, so it was dropped.

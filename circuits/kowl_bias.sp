@@ -1,16 +1,34 @@
-.subckt kowl_bias IREF VG VCN VCP VBN VBP LIFT EN ENB VDD VSS
+.subckt kowl_bias IREF VG VGSENSE VCN VCP VBN VBP LIFT EN ENB VDD VSS
 
 * REPLICA
 * Two ladder units in series with their drain held at the ladder's output level by MNRC, so that the
-* ladder copies IREF without the drain dependence of a plain diode.
-Xrep1 rd VG rm VSS sg13_lv_nmos w=14.4u l=8u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ ladder unit
-Xrep2 rm VG LIFT VSS sg13_lv_nmos w=14.4u l=8u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ ladder unit
+* ladder copies IREF without the drain dependence of a plain diode. Every gate of this block is on
+* VGSENSE, which the top ties to the bus at the ladder, so the driver loop can be opened there.
+Xrep1 rd VGSENSE rm VSS sg13_lv_nmos w=14.4u l=8u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ ladder unit
+Xrep2 rm VGSENSE LIFT VSS sg13_lv_nmos w=14.4u l=8u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ ladder unit
 Xrepc IREF VCN rd VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ alike MND, same current density
-Xrvg IREF VG VSS rppd w=1u l=2u $ joins the pin to the gate bus (one node), 0.6 kohm against the replica's 1/gm of about 8 kohm
 * While VCN is down (EN low, or VDD still rising) Xrpd carries IREF past the cascode into the replica, so the
 * pin and VG stay near their working level instead of charging above VDD. It needs no supply, since its
 * n-well is the pin, and it turns itself off once VCN rises about 0.11 V above VG.
 Xrpd rd VCN IREF IREF sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 10 uA near 0.1 V drop at VSG = VG
+
+* VG DRIVER
+* The OTA senses the current that Xrx carries from the pin into the bus and adds about as much
+* again, so the bus recovers faster than through the replica's gm alone. The bus is the loop's
+* dominant pole, so a heavier bus only adds phase margin. Any current the OTA puts out at balance
+* flows in Xrx and is taken from the replica, so both halves are cascoded: without the cascodes the
+* input pair's drains differed by 0.2 V at 1.32 V and IOUT rose by 0.8 %. With EN low the tail and
+* the PMOS cascodes are off and Xrx alone holds VG at the pin.
+Xrx IREF VG VSS rhigh w=1u l=15u $ 22 kohm, at 44 kohm the pin overshot VG after the enable kick
+Xdt dtail VBN VSS VSS sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 uA, three VBN diodes wide
+Xdi1 da IREF dtail VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long and narrow, so the pair keeps 0.12 V under its cascodes
+Xdi2 db VG dtail VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdc1 dload IREF da VSS sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ gates at the pin, wide for a low VGS
+Xdc2 VG IREF db VSS sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+Xdl1 pa dload VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdl2 pb dload VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdp1 dload VCP pa VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ on the mirror's VCP, off with EN low
+Xdp2 VG VCP pb VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * LIFT
 * 20 uA of ladder and replica plus 1 uA of master give 0.13 V, flat over temperature.
@@ -19,8 +37,8 @@ Xclift LIFT VSS cap_cmim w=10u l=10u $ holds LIFT through code steps
 
 * MASTER 1 UA
 * Two narrow units in series at the ladder's current density, so the bias currents track IREF.
-Xma1 mad VG mam VSS sg13_lv_nmos w=1.44u l=8u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u $ one tenth of a unit
-Xma2 mam VG LIFT VSS sg13_lv_nmos w=1.44u l=8u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+Xma1 mad VGSENSE mam VSS sg13_lv_nmos w=1.44u l=8u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u $ one tenth of a unit
+Xma2 mam VGSENSE LIFT VSS sg13_lv_nmos w=1.44u l=8u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
 Xmae VBP EN mad VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ power-down switch
 Xmap VBP VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ VBP diode, 1 uA
 Xmaq VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls VBP up when off
@@ -33,7 +51,7 @@ Xbnq VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 * VCN
 * The sensor is four units wide at a small current with its gate at VG, so its source sits a few Ut above the
 * ladder's pinch-off voltage at every corner and temperature. MNR then adds the gate-source voltage of MND.
-Xsen VDD VG VXR VSS sg13_lv_nmos w=57.6u l=8u ng=8 as=13.1p ad=10.94p ps=75.64u pd=60.64u $ 0.5 uA, near weak inversion
+Xsen VDD VGSENSE VXR VSS sg13_lv_nmos w=57.6u l=8u ng=8 as=13.1p ad=10.94p ps=75.64u pd=60.64u $ 0.5 uA, near weak inversion
 Xsnk VXR VBN VSS VSS sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 1.5 uA, sensor takes 0.5
 Xcnp VCN VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA into MNR
 Xmnr VCN VCN VXR VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ MND at 1.2 times its density

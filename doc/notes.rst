@@ -334,6 +334,71 @@ the bench holds them higher. The bias block bench gives VX - LIFT of 0.24 to
 logic; the run on the final circuits (1.5 min on 8 cores) repeated every
 figure of the table.
 
+VG driver
+---------
+
+The gate bus VG was held only by the replica's gm through the IREF pin, so
+every code step dipped VG and the ladder current recovered with the bus's
+own time constant (design review DR-15). The bias block now drives VG from
+an OTA that senses the current Xrx (22 kohm, rhigh) carries from the pin to
+the bus and adds about as much again. The replica, master and sensor gates
+sit on the block's new VGSENSE pin, which the top ties to VG, so that the
+loop can be opened between the driver and every gate on the bus.
+
+- Loop. The bus is the dominant pole and the pin's capacitance behind Xrx
+  the second one, so a heavier bus only adds phase margin. The OTA is a
+  cascoded NMOS pair on 3 uA from VBN, with its PMOS cascodes on VCP, so EN
+  low turns it off and leaves Xrx holding VG at the pin as before.
+- Accuracy. At balance the OTA's output current flows in Xrx and is taken
+  from the replica. The NMOS cascodes have their gates on the pin. Without
+  cascodes the input pair's drains differed by 0.2 V at 1.32 V, and the gain
+  error at typical, -40 C and 1.32 V rose from 0.76 % to 1.58 %. With the
+  cascodes the pin sits 0.04 to -0.21 mV from VG at -40 C (op of the
+  linearity deck at typical, ladder extracted).
+- Stability bench. benches/vg_stability.sp wires the blocks as the top does
+  at code 32, with a Tian probe between the bias block's VG pin (vg_drv) and
+  the bus, once as drawn and once with 184 pF added. measure/vg_margin.py
+  prints pm_deg and pm_220p_deg with measure/loopgain.py's method.
+
+Figures from ``signoff sim signoff/kowl.toml BENCH --corner ...`` on the
+final circuit, ladder extracted, other blocks as schematics:
+
+=============================  =================  ================  ================
+Figure                         typ_1p20V_27C      slow_1p08V_m40C   fast_1p32V_125C
+=============================  =================  ================  ================
+vg_phase_margin (deg)          81.8               74.9              87.9
+vg_phase_margin_220p (deg)     89.6               89.3              90.5
+Unity gain, bus as drawn       0.89 MHz           1.08 MHz          0.63 MHz
+Unity gain, 184 pF added       42 kHz             51 kHz            31 kHz
+enable_peak, ramp_peak (%)     0.20, 0.21         4.86, 4.92        0, 0
+enable_settle, ramp (us)       1.87, 2.32         2.61, 3.03        2.08, 2.23
+settling (us)                  0.48               0.82              0.76
+settling_carry 63:32, 32:31,   0.49, 0.56, 0.52   0.40, 0.75, 0.47  0.70, 0.80, 0.74
+31:32 (us)
+phase_margin (deg)             77.9 to 81.1       78.8 to 81.6      76.4 to 79.9
+supply_current (uA)            35.6
+=============================  =================  ================  ================
+
+The carries bench at typical, before and after the driver (same ladder
+extraction):
+
+=========================  ==========  =========
+Figure                     Replica     Driver
+=========================  ==========  =========
+vg_dip 63 to 32 (mV)       101.6       114.3
+vg_dip 32 to 31 (mV)       131.0       147.1
+vg_dip 31 to 32 (mV)       132.0       148.1
+settle 63 to 32 (us)       0.70        0.49
+settle 32 to 31 (us)       0.78        0.56
+settle 31 to 32 (us)       0.75        0.52
+wrong-way 31 to 32 (LSB)   8.09        8.17
+=========================  ==========  =========
+
+The dip is deeper because the pin's own capacitance no longer sits on the
+bus, and it is still set by the charge of the steering gates, which no
+driver of a few uA can supply within the switch edge. The driver shortens
+the recovery, and the wrong-way move stays with the steering charge.
+
 Design failures
 ---------------
 
@@ -446,14 +511,107 @@ Design failures
     1.17 %, settled in 2.20 to 2.99 us) and 8 at fast (peaks 0 %, 2.15 to
     2.45 us). So the steering-ready detector holds under mismatch too.
 
+13. The Tian probe of the VG driver read positive feedback (loop gain -3 at
+    1 Hz). Cause: the first cut opened the loop between the bus and the bias
+    block's own gates, so the ladder stayed on the driver's side and closed a
+    second loop through LIFT (the ladder's current lifts LIFT, which starves
+    the replica). Fix: every gate on the bus is on the far side of the probe,
+    and the probe sits at the bias block's VG pin.
+
+14. The VG driver's systematic offset raised the gain error by 0.8 % at
+    1.32 V. Cause: the plain five-transistor OTA's input pair saw drains
+    0.2 V apart at 1.32 V, and in weak inversion its drain dependence put
+    about 100 nA through Xrx, which the replica then lacks. Fix: NMOS
+    cascodes with their gates at VG (later on the pin) and PMOS cascodes on VCP, with a narrow,
+    long input pair (4/8 um) so that it keeps 0.12 V across it; the pin now
+    sits within 0.21 mV of VG.
+
+15. Enable and power-up overshot by 10.2 % of full scale at
+    slow_1p08V_m40C, over the 10 % row. Cause: with Xrx at 44 kohm the pin
+    rose by 75 mV while the steering gates took their charge at release, and
+    the OTA returned that excess into the bus after VG had recovered, so VG
+    overshot by 9 mV. Runs of the enable bench at slow gave a peak of 10.2 %
+    at 44 kohm and 3 uA, 8.8 % with a 2 uA tail, 7.3 % at 33 kohm, 7.3 % at
+    22 kohm with 6 uA, 10.9 % with 1 pF across Xrx, 4.9 % at 22 kohm and
+    2.6 % at 11 kohm. Fix: 22 kohm and 3 uA, which keeps the peak at 4.9 %
+    and the phase margin at 74.9 deg or more.
+
+16. The linearity sweep at fast_1p32V_125C, -40 C, 1.08 V stopped at code
+    13: dynamic and true gmin stepping, source stepping and the transient
+    operating point all failed, with the NMOS cascode gates of the driver on
+    VG. The same deck with the replica hold, with the cascode gates on the
+    pin, or with a 2 uA tail ran through, every point still by gmin
+    stepping, and started at code 12 it ran through as well. Cause: every
+    point relies on gmin stepping (see Open points), whose path a small
+    change can break. Fix: the cascode gates sit on the pin, which is at
+    VG's level in operation; the cure is a sweep that converges point to
+    point.
+
 Open points
 -----------
 
-- The VG dip at code steps (100 to 134 mV) and the wrong-way move at the
-  31 to 32 carry (8 LSB typical, 15 to 22 LSB slow) stay. Switch sizes do
-  not change the charge drawn, and charge sharing within a pair needs new
-  control lines; the carries bench prints both, and every carry settles
-  within 0.93 us.
+- The VG dip at code steps (114 to 148 mV at typical with the driver) and
+  the wrong-way move at the 31 to 32 carry (8 LSB typical, 14 LSB slow)
+  stay. Switch sizes do not change the charge drawn, and charge sharing
+  within a pair needs new control lines; the carries bench prints both, and
+  every carry settles within 0.81 us.
+
+- Every point of the linearity sweep still falls back to gmin stepping, so
+  sweep_fallbacks stays pending. Scratch copies of the linearity deck at
+  typical, -40 C, 1.08 V, ladder extracted, stepped codes 0 to 6 (63 codes
+  where marked) with the replica hold or the VG driver in the bias block:
+
+  ================================================================  =======  ==============
+  Deck change                                                       VG hold  Steps falling
+                                                                             back
+  ================================================================  =======  ==============
+  none                                                              both     6 of 6
+  VG held by an ideal source at its operating point                 replica  63 of 63
+  the same                                                          driver   6 of 6
+  D pins driven by the bit sources, buffers left out                replica  6 of 6
+  S and SB from ideal sources, logic left out (A)                   replica  6 of 6
+  A, with IOUTL, DUMPL and GC held, OTA and mirror left out (B)     replica  6 of 6
+  B, with VG held by an ideal source                                replica  0 of 6
+  B, with VG held through 100 ohm                                   replica  0 of 6
+  B, with VG held through 10 kohm                                   replica  1 of 6
+  B                                                                 driver   6 of 6
+  B, with LIFT held by an ideal source                              replica  6 of 6
+  IOUTL, DUMPL and GC held, logic in place (C)                      driver   6 of 6
+  C, with VG held through 10 kohm, 1 kohm or 100 ohm                driver   6 of 6
+  kit buffers and the logic alone, GC held, no analog block         (none)   6 of 6
+  one kit buffer, one bit's NAND and inverter, nothing else         (none)   3 of 6
+  the same, the bit source ramped in quarter steps                  (none)   0 of 6
+  the same, the buffer left out                                     (none)   0 of 6
+  the same, the NAND replaced by an inverter                        (none)   0 of 6
+  VG, IOUTL, DUMPL and GC held through 1 kS at a half step before   driver   6 of 6
+  each code, released at the code
+  the same, D pins from the bit sources                             driver   6 of 6
+  rppd resistors replaced by ideal ones                             replica  6 of 6
+  sparse solver in place of KLU                                     replica  6 of 6
+  rshunt 1e10 or 1e8, gmin 1e-10, reltol 1e-3, abstol, vntol        driver   3 of 3
+  A with itl2 100 or 200                                            replica  6 of 6
+  itl2 400                                                          driver   6 of 6
+  bit sources ramped over quarter codes                             replica  9 of 24 points
+  every code repeated at half steps (repeats converge)              driver   6 of 6
+  schematic ladder in place of the extraction                       driver   5 of 6
+  ================================================================  =======  ==============
+
+  So the belief that VG's weak hold causes the fallback (design review
+  DR-18, review case RS-3) is one part of it. Three causes show, and each
+  one alone makes every step fall back:
+
+  - A kit buffer driving a bit's NAND, on a rising step. Either one alone,
+    or the pair with its input ramped in quarter steps, converges.
+  - VG without a linear hold. A resistor to a fixed level removes it (B),
+    but neither the replica diode nor the driver does, because the driver's
+    OTA saturates at its 3 uA tail during Newton's excursions.
+  - The output loop: with VG held, the live OTA and mirror still fall back
+    whenever a steering pair changes state.
+
+  The first sits in the logic block and the bench's drive, the third in the
+  OTA and mirror. The second would need a VG stage with a large linear
+  range (a class-AB follower, for example), which trades the loop's
+  bandwidth at 36 pF against its phase margin at 220 pF.
 
 - Compliance away from the row's corner. The row is set at 1.08 V, slow,
   -40 C, where the extracted ladder gives 0.092 LSB. At typical the change

@@ -25,7 +25,7 @@ Xmnd63 vdd vcn vx63 0 sg13_lv_nmos w=48u l=1u ng=8
 Icode0 vx0 0 15u
 Icode63 vx63 0 5.16u
 
-Xbias iref vg vcn vcp vbn vbp lift en enb vdd 0 kowl_bias
+Xbias iref vg vg vcn vcp vbn vbp lift en enb vdd 0 kowl_bias
 
 .control
 set num_threads=1

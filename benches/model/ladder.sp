@@ -6,7 +6,7 @@ KOWL model fit, ladder with its bias, outputs held at one potential
 * The ladder is the first instance, as in the whole-DAC deck, so a mismatch sample draws the same
 * units in both decks.
 Xladder vg s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 ioutl dumpl lift vdd 0 kowl_ladder
-Xbias iref vg vcn vcp vbn vbp lift en enb vdd 0 kowl_bias
+Xbias iref vg vg vcn vcp vbn vbp lift en enb vdd 0 kowl_bias
 Xwvg vg 0 cparasitic c=30f
 Xwlift lift 0 cparasitic c=30f
 

@@ -1,0 +1,75 @@
+KOWL VG driver stability, Tian probe between the driver and every gate on the bus
+.include ../circuits/kowl_bias.sp
+.include ../circuits/kowl_ladder.sp
+.include ../circuits/kowl_logic.sp
+.include ../circuits/kowl_ota.sp
+.include ../circuits/kowl_mirror.sp
+.include sg13g2_stdcell.spice
+.param code=32 cextra=0
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vdd}
+
+* CODE THROUGH KIT BUFFERS
+Vc0 c0 0 {vdd*(floor(code/1+0.01)-2*floor(code/2+0.01))}
+Vc1 c1 0 {vdd*(floor(code/2+0.01)-2*floor(code/4+0.01))}
+Vc2 c2 0 {vdd*(floor(code/4+0.01)-2*floor(code/8+0.01))}
+Vc3 c3 0 {vdd*(floor(code/8+0.01)-2*floor(code/16+0.01))}
+Vc4 c4 0 {vdd*(floor(code/16+0.01)-2*floor(code/32+0.01))}
+Vc5 c5 0 {vdd*(floor(code/32+0.01)-2*floor(code/64+0.01))}
+Vcen cen 0 {vdd}
+Xbuf0 d0 c0 vddd 0 sg13g2_buf_1
+Xbuf1 d1 c1 vddd 0 sg13g2_buf_1
+Xbuf2 d2 c2 vddd 0 sg13g2_buf_1
+Xbuf3 d3 c3 vddd 0 sg13g2_buf_1
+Xbuf4 d4 c4 vddd 0 sg13g2_buf_1
+Xbuf5 d5 c5 vddd 0 sg13g2_buf_1
+Xbufen en cen vddd 0 sg13g2_buf_1
+
+* REFERENCE WITH ITS SOURCE IMPEDANCE
+Iref 0 irefs 10u
+Rref irefs 0 20meg
+Cref irefs 0 1p
+Viref irefs iref 0
+
+* DETECTOR INPUT
+Viout iout load 0
+Xdet load load 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xwire iout 0 cparasitic c=100f
+
+* BLOCKS AS IN THE TOP, VG OPENED AT THE DRIVER'S OUTPUT
+Xbias iref vg_drv vg vcn vcp vbn vbp lift en enb vdd 0 kowl_bias
+Xlogic d0 d1 d2 d3 d4 d5 en gc s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 enb vdd 0 kowl_logic
+Xladder vg s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 ioutl dumpl lift vdd 0 kowl_ladder
+Xota dumpl ioutl gc vbn vbp en enb vdd 0 kowl_ota
+Xmirror gc ioutl dumpl iout vcn vcp vbn en enb vdd 0 kowl_mirror
+Xwvg vg 0 cparasitic c=30f
+Xwlift lift 0 cparasitic c=30f
+Xwioutl ioutl 0 cparasitic c=30f
+Xwdumpl dumpl 0 cparasitic c=30f
+
+* The 8-bit ladder's gates, about 184 pF more than today's bus.
+Cextra vg 0 {cextra}
+
+* TIAN PROBE
+Vtian vg vg_drv dc 0 ac 1
+Itian 0 vg_drv dc 0 ac 0
+
+.control
+foreach cextra 0 184p
+  alterparam cextra=$cextra
+  reset
+  alter vtian acmag=1
+  alter itian acmag=0
+  ac dec 50 1 10g
+  set tian_plot = $curplot
+  alter vtian acmag=0
+  alter itian acmag=1
+  ac dec 50 1 10g
+  wrdata vg_{$cextra}.dat real({$tian_plot}.v(vg_drv)) imag({$tian_plot}.v(vg_drv))
+  + real({$tian_plot}.v(vg)) imag({$tian_plot}.v(vg)) real(i(vtian)) imag(i(vtian))
+  + real(v(vg,vg_drv)) imag(v(vg,vg_drv))
+end
+.endc
+.end

@@ -39,6 +39,8 @@ Xdet load load 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 Xwire iout 0 cparasitic c=100f
 
 * BLOCKS AS IN THE TOP, VG OPENED AT THE DRIVER'S OUTPUT
+* Every gate on the bus, the ladder's too, stays on the far side of the probe. With the ladder on the
+* driver's side its current would close a second loop through LIFT into the replica.
 Xbias iref vg_drv vg vcn vcp vbn vbp lift en enb vdd 0 kowl_bias
 Xlogic d0 d1 d2 d3 d4 d5 en gc s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 enb vdd 0 kowl_logic
 Xladder vg s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 ioutl dumpl lift vdd 0 kowl_ladder
@@ -49,8 +51,8 @@ Xwlift lift 0 cparasitic c=30f
 Xwioutl ioutl 0 cparasitic c=30f
 Xwdumpl dumpl 0 cparasitic c=30f
 
-* The 8-bit ladder's gates, about 184 pF more than today's bus.
-Cextra vg 0 {cextra}
+* 8-BIT LADDER LOAD
+Cextra vg 0 {cextra} $ 184 pF brings the bus near 220 pF
 
 * TIAN PROBE
 Vtian vg vg_drv dc 0 ac 1

@@ -350,11 +350,11 @@ loop can be opened between the driver and every gate on the bus.
   cascoded NMOS pair on 3 uA from VBN, with its PMOS cascodes on VCP, so EN
   low turns it off and leaves Xrx holding VG at the pin as before.
 - Accuracy. At balance the OTA's output current flows in Xrx and is taken
-  from the replica. The NMOS cascodes have their gates on the pin. Without
-  cascodes the input pair's drains differed by 0.2 V at 1.32 V, and the gain
-  error at typical, -40 C and 1.32 V rose from 0.76 % to 1.58 %. With the
-  cascodes the pin sits 0.04 to -0.21 mV from VG at -40 C (op of the
-  linearity deck at typical, ladder extracted).
+  from the replica. Without cascodes the input pair's drains differed by
+  0.2 V at 1.32 V, and the gain error at typical, -40 C and 1.32 V rose
+  from 0.76 % to 1.58 %. With the cascodes (NMOS gates on the pin) the
+  same runs moved by -0.004 % at 1.08 V and +0.063 % at 1.32 V against the
+  replica hold (linearity bench, typical, -40 C, ladder extracted).
 - Stability bench. benches/vg_stability.sp wires the blocks as the top does
   at code 32, with a Tian probe between the bias block's VG pin (vg_drv) and
   the bus, once as drawn and once with 184 pF added. measure/vg_margin.py
@@ -366,16 +366,18 @@ final circuit, ladder extracted, other blocks as schematics:
 =============================  =================  ================  ================
 Figure                         typ_1p20V_27C      slow_1p08V_m40C   fast_1p32V_125C
 =============================  =================  ================  ================
-vg_phase_margin (deg)          81.8               74.9              87.9
+vg_phase_margin (deg)          81.5               74.7              87.7
 vg_phase_margin_220p (deg)     89.6               89.3              90.5
-Unity gain, bus as drawn       0.89 MHz           1.08 MHz          0.63 MHz
-Unity gain, 184 pF added       42 kHz             51 kHz            31 kHz
-enable_peak, ramp_peak (%)     0.20, 0.21         4.86, 4.92        0, 0
-enable_settle, ramp (us)       1.87, 2.32         2.61, 3.03        2.08, 2.23
-settling (us)                  0.48               0.82              0.76
-settling_carry 63:32, 32:31,   0.49, 0.56, 0.52   0.40, 0.75, 0.47  0.70, 0.80, 0.74
-31:32 (us)
-phase_margin (deg)             77.9 to 81.1       78.8 to 81.6      76.4 to 79.9
+Unity gain, bus as drawn       0.88 MHz           1.07 MHz          0.63 MHz
+Unity gain, 184 pF added       41 kHz             51 kHz            31 kHz
+enable_peak, ramp_peak (%)     0.23, 0.25         5.20, 5.26        0, 0
+enable_settle, ramp (us)       1.86, 2.31         2.60, 3.02        2.08, 2.22
+settling (us)                  0.47               0.81              0.76
+``settling_carry_*`` (us)      0.49, 0.55, 0.51   0.56, 0.74, 0.46  0.70, 0.80, 0.74
+phase_margin (deg)             77.9 to 81.1       78.7 to 81.6      76.4 to 79.9
+dnl, four temp and vdd (LSB)   0.026 to 0.097     0.027 to 0.096    0.026 to 0.102
+gain_error (%)                 0.61               0.68              1.30
+sweep_fallbacks                63                 63                63
 supply_current (uA)            35.6
 =============================  =================  ================  ================
 
@@ -385,13 +387,13 @@ extraction):
 =========================  ==========  =========
 Figure                     Replica     Driver
 =========================  ==========  =========
-vg_dip 63 to 32 (mV)       101.6       114.3
-vg_dip 32 to 31 (mV)       131.0       147.1
-vg_dip 31 to 32 (mV)       132.0       148.1
+vg_dip 63 to 32 (mV)       101.6       116.8
+vg_dip 32 to 31 (mV)       131.0       150.3
+vg_dip 31 to 32 (mV)       132.0       151.3
 settle 63 to 32 (us)       0.70        0.49
-settle 32 to 31 (us)       0.78        0.56
-settle 31 to 32 (us)       0.75        0.52
-wrong-way 31 to 32 (LSB)   8.09        8.17
+settle 32 to 31 (us)       0.78        0.55
+settle 31 to 32 (us)       0.75        0.51
+wrong-way 31 to 32 (LSB)   8.09        8.14
 =========================  ==========  =========
 
 The dip is deeper because the pin's own capacitance no longer sits on the
@@ -522,9 +524,10 @@ Design failures
     1.32 V. Cause: the plain five-transistor OTA's input pair saw drains
     0.2 V apart at 1.32 V, and in weak inversion its drain dependence put
     about 100 nA through Xrx, which the replica then lacks. Fix: NMOS
-    cascodes with their gates at VG (later on the pin) and PMOS cascodes on VCP, with a narrow,
-    long input pair (4/8 um) so that it keeps 0.12 V across it; the pin now
-    sits within 0.21 mV of VG.
+    cascodes (gates first at VG, now on the pin, see 16) and PMOS cascodes
+    on VCP, with a narrow, long input pair (4/8 um) so that it keeps 0.12 V
+    across it. The gain error at 1.32 V is now within 0.07 % of the
+    replica hold's.
 
 15. Enable and power-up overshot by 10.2 % of full scale at
     slow_1p08V_m40C, over the 10 % row. Cause: with Xrx at 44 kohm the pin
@@ -533,8 +536,8 @@ Design failures
     overshot by 9 mV. Runs of the enable bench at slow gave a peak of 10.2 %
     at 44 kohm and 3 uA, 8.8 % with a 2 uA tail, 7.3 % at 33 kohm, 7.3 % at
     22 kohm with 6 uA, 10.9 % with 1 pF across Xrx, 4.9 % at 22 kohm and
-    2.6 % at 11 kohm. Fix: 22 kohm and 3 uA, which keeps the peak at 4.9 %
-    and the phase margin at 74.9 deg or more.
+    2.6 % at 11 kohm. Fix: 22 kohm and 3 uA, which keeps the peak at 5.3 %
+    and the phase margin at 74.7 deg or more.
 
 16. The linearity sweep at fast_1p32V_125C, -40 C, 1.08 V stopped at code
     13: dynamic and true gmin stepping, source stepping and the transient
@@ -550,7 +553,7 @@ Design failures
 Open points
 -----------
 
-- The VG dip at code steps (114 to 148 mV at typical with the driver) and
+- The VG dip at code steps (117 to 151 mV at typical with the driver) and
   the wrong-way move at the 31 to 32 carry (8 LSB typical, 14 LSB slow)
   stay. Switch sizes do not change the charge drawn, and charge sharing
   within a pair needs new control lines; the carries bench prints both, and
@@ -583,8 +586,7 @@ Open points
   the same, the bit source ramped in quarter steps                  (none)   0 of 6
   the same, the buffer left out                                     (none)   0 of 6
   the same, the NAND replaced by an inverter                        (none)   0 of 6
-  VG, IOUTL, DUMPL and GC held through 1 kS at a half step before   driver   6 of 6
-  each code, released at the code
+  VG, IOUTL, DUMPL, GC held (0.001 ohm) at half steps only          driver   6 of 6
   the same, D pins from the bit sources                             driver   6 of 6
   rppd resistors replaced by ideal ones                             replica  6 of 6
   sparse solver in place of KLU                                     replica  6 of 6

@@ -20,11 +20,11 @@ Xrpd rd VCN IREF IREF sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u p
 * input pair's drains differed by 0.2 V at 1.32 V and IOUT rose by 0.8 %. With EN low the tail and
 * the PMOS cascodes are off and Xrx alone holds VG at the pin.
 Xrx IREF VG VSS rhigh w=1u l=15u $ 22 kohm, at 44 kohm the pin overshot VG after the enable kick
-Xdt dtail VBN VSS VSS sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 uA, three VBN diodes wide
+Xdt dtail VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, two VBN diodes wide
 Xdi1 da IREF dtail VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long and narrow, so the pair keeps 0.12 V under its cascodes
 Xdi2 db VG dtail VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xdc1 dload IREF da VSS sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ gates at the pin, wide for a low VGS
-Xdc2 VG IREF db VSS sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+Xdc1 dload VG da VSS sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ gate at VG, wide for a low VGS
+Xdc2 VG VG db VSS sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 Xdl1 pa dload VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xdl2 pb dload VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xdp1 dload VCP pa VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ on the mirror's VCP, off with EN low

@@ -347,12 +347,12 @@ loop can be opened between the driver and every gate on the bus.
 
 - Loop. The bus is the dominant pole and the pin's capacitance behind Xrx
   the second one, so a heavier bus only adds phase margin. The OTA is a
-  cascoded NMOS pair on 3 uA from VBN, with its PMOS cascodes on VCP, so EN
+  cascoded NMOS pair on 2 uA from VBN, with its PMOS cascodes on VCP, so EN
   low turns it off and leaves Xrx holding VG at the pin as before.
 - Accuracy. At balance the OTA's output current flows in Xrx and is taken
   from the replica. Without cascodes the input pair's drains differed by
   0.2 V at 1.32 V, and the gain error at typical, -40 C and 1.32 V rose
-  from 0.76 % to 1.58 %. With the cascodes (NMOS gates on the pin) the
+  from 0.76 % to 1.58 %. With the cascodes (NMOS gates at VG) the
   same runs moved by -0.004 % at 1.08 V and +0.063 % at 1.32 V against the
   replica hold (linearity bench, typical, -40 C, ladder extracted).
 - Stability bench. benches/vg_stability.sp wires the blocks as the top does
@@ -380,6 +380,16 @@ gain_error (%)                 0.61               0.68              1.30
 sweep_fallbacks                63                 63                63
 supply_current (uA)            35.6
 =============================  =================  ================  ================
+
+The other rows were run on the same circuit at the three corners and
+are met: function 0.054 to 0.097 LSB, node_match 0.08 to 0.14 mV,
+supply_shift 0.08 to 0.12 LSB and compliance 0.092 LSB at its corner. Two
+figures outside the rows moved. With EN low IDD is 0.0073 uA at typical
+and 0.97 uA at fast_1p32V_125C (function bench), against 0.013 and 0.73 uA
+before, because the OTA's off branches leak into VG at 125 C. The droop
+bench's recovery to 0.5 LSB is 0.11 to 0.21 us at typical and slow but up
+to 0.25 us at fast_1p32V_125C, over the 0.2 us that the datasheet states,
+with deviations of 4.6 to 6.4 LSB.
 
 The carries bench at typical, before and after the driver (same ladder
 extraction):
@@ -524,7 +534,7 @@ Design failures
     1.32 V. Cause: the plain five-transistor OTA's input pair saw drains
     0.2 V apart at 1.32 V, and in weak inversion its drain dependence put
     about 100 nA through Xrx, which the replica then lacks. Fix: NMOS
-    cascodes (gates first at VG, now on the pin, see 16) and PMOS cascodes
+    cascodes with their gates at VG and PMOS cascodes
     on VCP, with a narrow, long input pair (4/8 um) so that it keeps 0.12 V
     across it. The gain error at 1.32 V is now within 0.07 % of the
     replica hold's.
@@ -536,19 +546,20 @@ Design failures
     overshot by 9 mV. Runs of the enable bench at slow gave a peak of 10.2 %
     at 44 kohm and 3 uA, 8.8 % with a 2 uA tail, 7.3 % at 33 kohm, 7.3 % at
     22 kohm with 6 uA, 10.9 % with 1 pF across Xrx, 4.9 % at 22 kohm and
-    2.6 % at 11 kohm. Fix: 22 kohm and 3 uA, which keeps the peak at 5.3 %
+    2.6 % at 11 kohm. Fix: 22 kohm (3 uA gave 5.3 %, and the 2 uA tail of 16 keeps it lower)
     and the phase margin at 74.7 deg or more.
 
-16. The linearity sweep at fast_1p32V_125C, -40 C, 1.08 V stopped at code
-    13: dynamic and true gmin stepping, source stepping and the transient
-    operating point all failed, with the NMOS cascode gates of the driver on
-    VG. The same deck with the replica hold, with the cascode gates on the
-    pin, or with a 2 uA tail ran through, every point still by gmin
-    stepping, and started at code 12 it ran through as well. Cause: every
-    point relies on gmin stepping (see Open points), whose path a small
-    change can break. Fix: the cascode gates sit on the pin, which is at
-    VG's level in operation; the cure is a sweep that converges point to
-    point.
+16. Two DC sweeps stopped partway: the linearity sweep at fast_1p32V_125C,
+    -40 C, 1.08 V at code 13, and, after the NMOS cascode gates were moved
+    to the pin, the model bench's whole-DAC sweep at slow_1p08V_m40C at
+    code 8. Dynamic and true gmin stepping, source stepping and the
+    transient operating point all failed there. The replica hold ran
+    through the first, the first also ran through when started at code 12,
+    and a 2 uA tail (gates at VG) ran through both, every point still by
+    gmin stepping. Cause: every point relies on gmin stepping (see Open
+    points), whose path a small change can break. Fix: a 2 uA tail with the
+    cascode gates at VG, run through every sweep below. The cure is a sweep
+    that converges point to point.
 
 Open points
 -----------
@@ -606,7 +617,7 @@ Open points
     or the pair with its input ramped in quarter steps, converges.
   - VG without a linear hold. A resistor to a fixed level removes it (B),
     but neither the replica diode nor the driver does, because the driver's
-    OTA saturates at its 3 uA tail during Newton's excursions.
+    OTA saturates at its 2 uA tail during Newton's excursions.
   - The output loop: with VG held, the live OTA and mirror still fall back
     whenever a steering pair changes state.
 

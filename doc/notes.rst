@@ -334,6 +334,83 @@ the bench holds them higher. The bias block bench gives VX - LIFT of 0.24 to
 logic; the run on the final circuits (1.5 min on 8 cores) repeated every
 figure of the table.
 
+VG driver
+---------
+
+The gate bus VG was held only by the replica's gm through the IREF pin, so
+every code step dipped VG and the ladder current recovered with the bus's
+own time constant (design review DR-15). The bias block now drives VG from
+an OTA that senses the current Xrx (22 kohm, rhigh) carries from the pin to
+the bus and adds about as much again. The replica, master and sensor gates
+sit on the block's new VGSENSE pin, which the top ties to VG, so that the
+loop can be opened between the driver and every gate on the bus.
+
+- Loop. The bus is the dominant pole and the pin's capacitance behind Xrx
+  the second one, so a heavier bus only adds phase margin. The OTA is a
+  cascoded NMOS pair on 2 uA from VBN, with its PMOS cascodes on VCP, so EN
+  low turns it off and leaves Xrx holding VG at the pin as before.
+- Accuracy. At balance the OTA's output current flows in Xrx and is taken
+  from the replica. Without cascodes the input pair's drains differed by
+  0.2 V at 1.32 V, and the gain error at typical, -40 C and 1.32 V rose
+  from 0.76 % to 1.58 %. With the cascodes (NMOS gates at VG) the
+  same runs moved by -0.004 % at 1.08 V and +0.063 % at 1.32 V against the
+  replica hold (linearity bench, typical, -40 C, ladder extracted).
+- Stability bench. benches/vg_stability.sp wires the blocks as the top does
+  at code 32, with a Tian probe between the bias block's VG pin (vg_drv) and
+  the bus, once as drawn and once with 184 pF added. measure/vg_margin.py
+  prints pm_deg and pm_220p_deg with measure/loopgain.py's method.
+
+Figures from ``signoff sim signoff/kowl.toml BENCH --corner ...`` on the
+final circuit, ladder extracted, other blocks as schematics:
+
+=============================  =================  ================  ================
+Figure                         typ_1p20V_27C      slow_1p08V_m40C   fast_1p32V_125C
+=============================  =================  ================  ================
+vg_phase_margin (deg)          81.5               74.7              87.7
+vg_phase_margin_220p (deg)     89.6               89.3              90.5
+Unity gain, bus as drawn       0.88 MHz           1.07 MHz          0.63 MHz
+Unity gain, 184 pF added       41 kHz             51 kHz            31 kHz
+enable_peak, ramp_peak (%)     0.23, 0.25         5.20, 5.26        0, 0
+enable_settle, ramp (us)       1.86, 2.31         2.60, 3.02        2.08, 2.22
+settling (us)                  0.47               0.81              0.76
+``settling_carry_*`` (us)      0.49, 0.55, 0.51   0.56, 0.74, 0.46  0.70, 0.80, 0.74
+phase_margin (deg)             77.9 to 81.1       78.7 to 81.6      76.4 to 79.9
+dnl, four temp and vdd (LSB)   0.026 to 0.097     0.027 to 0.096    0.026 to 0.102
+gain_error (%)                 0.61               0.68              1.30
+sweep_fallbacks                63                 63                63
+supply_current (uA)            35.6
+=============================  =================  ================  ================
+
+The other rows were run on the same circuit at the three corners and
+are met: function 0.054 to 0.097 LSB, node_match 0.08 to 0.14 mV,
+supply_shift 0.08 to 0.12 LSB and compliance 0.092 LSB at its corner. Two
+figures outside the rows moved. With EN low IDD is 0.0073 uA at typical
+and 0.97 uA at fast_1p32V_125C (function bench), against 0.013 and 0.73 uA
+before, because the OTA's off branches leak into VG at 125 C. The droop
+bench's recovery to 0.5 LSB is 0.11 to 0.21 us at typical and slow but up
+to 0.25 us at fast_1p32V_125C, over the 0.2 us that the datasheet states,
+with deviations of 4.6 to 6.4 LSB.
+
+The carries bench at typical, before and after the driver (same ladder
+extraction):
+
+=========================  ==========  =========
+Figure                     Replica     Driver
+=========================  ==========  =========
+vg_dip 63 to 32 (mV)       101.6       116.8
+vg_dip 32 to 31 (mV)       131.0       150.3
+vg_dip 31 to 32 (mV)       132.0       151.3
+settle 63 to 32 (us)       0.70        0.49
+settle 32 to 31 (us)       0.78        0.55
+settle 31 to 32 (us)       0.75        0.51
+wrong-way 31 to 32 (LSB)   8.09        8.14
+=========================  ==========  =========
+
+The dip is deeper because the pin's own capacitance no longer sits on the
+bus, and it is still set by the charge of the steering gates, which no
+driver of a few uA can supply within the switch edge. The driver shortens
+the recovery, and the wrong-way move stays with the steering charge.
+
 Design failures
 ---------------
 
@@ -555,6 +632,44 @@ Design failures
     a change in the ladder's steering switches, for example the two gates
     of a pair driven as a differential pair around VG.
 
+15. The Tian probe of the VG driver read positive feedback (loop gain -3 at
+    1 Hz). Cause: the first cut opened the loop between the bus and the bias
+    block's own gates, so the ladder stayed on the driver's side and closed a
+    second loop through LIFT (the ladder's current lifts LIFT, which starves
+    the replica). Fix: every gate on the bus is on the far side of the probe,
+    and the probe sits at the bias block's VG pin.
+
+16. The VG driver's systematic offset raised the gain error by 0.8 % at
+    1.32 V. Cause: the plain five-transistor OTA's input pair saw drains
+    0.2 V apart at 1.32 V, and in weak inversion its drain dependence put
+    about 100 nA through Xrx, which the replica then lacks. Fix: NMOS
+    cascodes with their gates at VG and PMOS cascodes
+    on VCP, with a narrow, long input pair (4/8 um) so that it keeps 0.12 V
+    across it. The gain error at 1.32 V is now within 0.07 % of the
+    replica hold's.
+
+17. Enable and power-up overshot by 10.2 % of full scale at
+    slow_1p08V_m40C, over the 10 % row. Cause: with Xrx at 44 kohm the pin
+    rose by 75 mV while the steering gates took their charge at release, and
+    the OTA returned that excess into the bus after VG had recovered, so VG
+    overshot by 9 mV. Runs of the enable bench at slow gave a peak of 10.2 %
+    at 44 kohm and 3 uA, 8.8 % with a 2 uA tail, 7.3 % at 33 kohm, 7.3 % at
+    22 kohm with 6 uA, 10.9 % with 1 pF across Xrx, 4.9 % at 22 kohm and
+    2.6 % at 11 kohm. Fix: 22 kohm (3 uA gave 5.3 %, and the 2 uA tail of 18 keeps it lower)
+    and the phase margin at 74.7 deg or more.
+
+18. Two DC sweeps stopped partway: the linearity sweep at fast_1p32V_125C,
+    -40 C, 1.08 V at code 13, and, after the NMOS cascode gates were moved
+    to the pin, the model bench's whole-DAC sweep at slow_1p08V_m40C at
+    code 8. Dynamic and true gmin stepping, source stepping and the
+    transient operating point all failed there. The replica hold ran
+    through the first, the first also ran through when started at code 12,
+    and a 2 uA tail (gates at VG) ran through both, every point still by
+    gmin stepping. Cause: every point relies on gmin stepping (see Open
+    points), whose path a small change can break. Fix: a 2 uA tail with the
+    cascode gates at VG, run through every sweep below. The cure is a sweep
+    that converges point to point.
+
 Open points
 -----------
 
@@ -571,6 +686,62 @@ Open points
   former logic read 4.69 mV, and one with the new logic and a 35 us wait
   5.66 mV, so a longer wait does not help. VCN has no path to a rail
   while the supply is off.
+
+- Every point of the linearity sweep still falls back to gmin stepping, so
+  sweep_fallbacks stays pending. Scratch copies of the linearity deck at
+  typical, -40 C, 1.08 V, ladder extracted, stepped codes 0 to 6 (63 codes
+  where marked) with the replica hold or the VG driver in the bias block:
+
+  ================================================================  =======  ==============
+  Deck change                                                       VG hold  Steps falling
+                                                                             back
+  ================================================================  =======  ==============
+  none                                                              both     6 of 6
+  VG held by an ideal source at its operating point                 replica  63 of 63
+  the same                                                          driver   6 of 6
+  D pins driven by the bit sources, buffers left out                replica  6 of 6
+  S and SB from ideal sources, logic left out (A)                   replica  6 of 6
+  A, with IOUTL, DUMPL and GC held, OTA and mirror left out (B)     replica  6 of 6
+  B, with VG held by an ideal source                                replica  0 of 6
+  B, with VG held through 100 ohm                                   replica  0 of 6
+  B, with VG held through 10 kohm                                   replica  1 of 6
+  B                                                                 driver   6 of 6
+  B, with LIFT held by an ideal source                              replica  6 of 6
+  IOUTL, DUMPL and GC held, logic in place (C)                      driver   6 of 6
+  C, with VG held through 10 kohm, 1 kohm or 100 ohm                driver   6 of 6
+  kit buffers and the logic alone, GC held, no analog block         (none)   6 of 6
+  one kit buffer, one bit's NAND and inverter, nothing else         (none)   3 of 6
+  the same, the bit source ramped in quarter steps                  (none)   0 of 6
+  the same, the buffer left out                                     (none)   0 of 6
+  the same, the NAND replaced by an inverter                        (none)   0 of 6
+  VG, IOUTL, DUMPL, GC held (0.001 ohm) at half steps only          driver   6 of 6
+  the same, D pins from the bit sources                             driver   6 of 6
+  rppd resistors replaced by ideal ones                             replica  6 of 6
+  sparse solver in place of KLU                                     replica  6 of 6
+  rshunt 1e10 or 1e8, gmin 1e-10, reltol 1e-3, abstol, vntol        driver   3 of 3
+  A with itl2 100 or 200                                            replica  6 of 6
+  itl2 400                                                          driver   6 of 6
+  bit sources ramped over quarter codes                             replica  9 of 24 points
+  every code repeated at half steps (repeats converge)              driver   6 of 6
+  schematic ladder in place of the extraction                       driver   5 of 6
+  ================================================================  =======  ==============
+
+  So the belief that VG's weak hold causes the fallback (design review
+  DR-18, review case RS-3) is one part of it. Three causes show, and each
+  one alone makes every step fall back:
+
+  - A kit buffer driving a bit's NAND, on a rising step. Either one alone,
+    or the pair with its input ramped in quarter steps, converges.
+  - VG without a linear hold. A resistor to a fixed level removes it (B),
+    but neither the replica diode nor the driver does, because the driver's
+    OTA saturates at its 2 uA tail during Newton's excursions.
+  - The output loop: with VG held, the live OTA and mirror still fall back
+    whenever a steering pair changes state.
+
+  The first sits in the logic block and the bench's drive, the third in the
+  OTA and mirror. The second would need a VG stage with a large linear
+  range (a class-AB follower, for example), which trades the loop's
+  bandwidth at 36 pF against its phase margin at 220 pF.
 
 - Compliance away from the row's corner. The row is set at 1.08 V, slow,
   -40 C, where the extracted ladder gives 0.092 LSB. At typical the change

@@ -10,13 +10,17 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 all: netlists
 
 # NETLISTS
-netlists: circuits/kowl_ladder.sp benches/function.sp
+netlists: circuits/kowl_ladder.sp benches/function.sp benches/booster.sp
 
 circuits/kowl_ladder.sp: circuits/gen_ladder.py
 	$(PYTHON) circuits/gen_ladder.py -o $@
 
 benches/function.sp: benches/gen_function.py
 	$(PYTHON) benches/gen_function.py
+
+# The booster bench carries a copy of the mirror and the top with the booster loop opened.
+benches/booster.sp: benches/gen_booster.py circuits/kowl_mirror.sp circuits/kowl.sp
+	$(PYTHON) benches/gen_booster.py
 
 # Regenerates the typed-out netlists into build/ and fails if the committed ones differ.
 check-netlists:
@@ -25,6 +29,8 @@ check-netlists:
 	cmp build/netlists/kowl_ladder.sp circuits/kowl_ladder.sp
 	$(PYTHON) benches/gen_function.py build/netlists/function.sp
 	cmp build/netlists/function.sp benches/function.sp
+	$(PYTHON) benches/gen_booster.py build/netlists/booster.sp
+	cmp build/netlists/booster.sp benches/booster.sp
 
 # LAYOUT
 layout:

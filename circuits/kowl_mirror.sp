@@ -16,30 +16,67 @@ Xka IOUTL VBN VSS VSS sg13_lv_nmos w=2.5u l=20u ng=1 as=0.85p ad=0.85p ps=5.68u 
 * ladder current. Returning it into MI fails hot, where MI rises to within 0.1 V of VDD at code 0.
 * Where the copy exceeds the keep-alive, IOUT clips at code 0 and code 1 loses the difference, so the
 * keep-alive is kept small and its two devices long.
-Xkr KN VBN VSS VSS sg13_lv_nmos w=2.5u l=20u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ alike Xka
+* The copy is 4 % short of the keep-alive, so Moutc keeps a few tens of nA at code 0 and the booster
+* stays off its upper rail. With XO held at XI, Mout no longer gains the few nA that a larger drain voltage
+* gave it, and at 2 % short Moutc was left 7 nA at ff and 125 C, with the booster at the edge of its range.
+Xkr KN VBN VSS VSS sg13_lv_nmos w=2.4u l=20u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 0.96 of Xka
 Xkc XO VCN KN VSS sg13_lv_nmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ MND's density, holds KN at VX like IOUTL
 
 * PMOS MIRROR
-* Wide so that Mout and Moutc together saturate within 0.3 V at 10 uA, -40 C. Min and Mout have
-* four times the area of the cascodes at the same W/L. At 48/1 um their threshold mismatch bent INL (sigma
-* 0.09 LSB at code 32 against the ladder's own 0.05), because gm/ID changes over the codes. 192/1 um cured
-* that but raised the code-0 output at ff and 125 C from 16 to 82 nA.
+* Min and Mout have four times the area of Minc at the same W/L. At 48/1 um their threshold mismatch bent
+* INL (sigma 0.09 LSB at code 32 against the ladder's own 0.05), because gm/ID changes over the codes.
+* 192/1 um cured that but raised the code-0 output at ff and 125 C from 16 to 82 nA.
 Xmin XI MI VDD VDD sg13_lv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ i_f about 4 at 10 uA, four times the cascodes' area
-Xminc MI VCP XI VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+Xminc MI VCB XI VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 Xmout XO MI VDD VDD sg13_lv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ alike Min
-Xmoutc IOUT VCP XO VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+* Moutc is narrow because its drain junction sets the output resistance at ff and 125 C. At Minc's 48/1 um
+* IOUT changed by 5.4 nA/V there, against 1.0 nA/V at 8/1 um. Its gate is driven by the booster, so it
+* needs no match with Minc.
+Xmoutc IOUT GB XO VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xmpd XD PD VDD VDD sg13_lv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ drawn like Min
 Xmpdc PD VCP XD VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 Xmiq MI EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off when off
 * Pulling XO to VSS reverse-biases Moutc, because two off PMOS in series still leak about 1 nA at 27 C.
-Xxoq XO ENB VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L, so it leaks little into XO while EN is high
+* Long, because at 0.3/1 um it took 12 nA of Moutc's 18 nA at code 0, ff and 125 C. Two in series leak
+* less, but their middle node is held by leakage alone and the linearity sweep lost its operating point.
+Xxoq XO ENB VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xpdq PD EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* INPUT CASCODE BIAS
+* A diode at about 16 times Minc's full-scale density puts XI 0.13 V (slow) to 0.19 V (fast) below VDD at
+* full scale, so Moutc keeps the rest of the 0.3 V. On VCP, XI would sit about 0.17 V lower.
+Xcbn VCB VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA
+Xcb VCB VCB VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xcbq VCB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* BOOSTER
+* Drives Moutc's gate so that XO follows XI. Mout then copies Min at Min's own drain voltage, and IOUT sees
+* Moutc's output resistance times a loop gain of about 40 dB. The inputs are NMOS and the stage is folded,
+* because XI and XO sit within 0.2 V of VDD.
+Xbt BT VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail, 1 uA
+Xb1 BF1 XI BT VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xb2 BF2 XO BT VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xbpn BP VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA
+Xbp BP BP VDD VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xbs1 BF1 BP VDD VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion, 0.15 V of VSD is enough
+Xbs2 BF2 BP VDD VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xbc1 BM VCB BF1 VDD sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ near Minc's density
+Xbc2 GB VCB BF2 VDD sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xbm1 BM BM VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbm2 GB BM VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Both capacitors are needed. Xcf carries the loop past Moutc at code 0, where Moutc's few tens of nA put
+* the XO pole below the crossover (38 deg without it). Without Xcc the margin at code 63 was 44 deg.
+Xcc GB VDD cap_cmim w=18.26u l=18.26u $ 0.5 pF to VDD, so GB moves with a supply step
+Xcf GB XO cap_cmim w=14.14u l=14.14u $ 0.3 pF
+Xgbq GB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xbpq BP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xbmq BM ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SUPPLY-STEP BALANCE
 * MI follows VDD, and its capacitance to VSS (MNC's drain and the wire, about 80 fF) takes C dVDD/dt out of
-* the mirror input, which Mout copies to IOUT. An equal capacitance from XO to VSS returns the same current
-* through Moutc, which cut the IOUT swing of a 0.24 V, 10 ns supply step from about 15 to 6 LSB.
-Xcxo XO VSS cap_cmim w=7.3u l=7.3u $ 80 fF
+* the mirror input, which Mout copies to IOUT. A capacitance from XO to VSS returns it through Moutc. With
+* Xcf also on XO, 40 fF holds IOUT within 5.8 LSB on a 0.24 V, 10 ns step.
+Xcxo XO VSS cap_cmim w=5.16u l=5.16u $ 40 fF
 
 * WIRE LOADS
 Xwmi MI VSS cparasitic c=40f

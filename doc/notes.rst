@@ -334,6 +334,104 @@ the bench holds them higher. The bias block bench gives VX - LIFT of 0.24 to
 logic; the run on the final circuits (1.5 min on 8 cores) repeated every
 figure of the table.
 
+Boosted output (DR-17)
+----------------------
+
+The output cascode Moutc is a regulated cascode. A booster amplifier drives
+its gate GB so that XO, the drain of Mout, follows XI, the drain of Min.
+Mout then copies Min at Min's own drain voltage, and IOUT sees Moutc's
+output resistance times a loop gain of about 40 dB. The kowl_mirror ports
+are unchanged. Every new bias comes from VBN and every new node is held
+at its off level by EN or ENB.
+
+- Booster. A folded cascode with NMOS inputs (4/2 um, 1 uA tail), PMOS
+  sources of 1 uA each and an NMOS mirror output. XI and XO sit 0.13 to
+  0.19 V below VDD at full scale, which leaves no room for a PMOS pair,
+  and a plain NMOS pair into a PMOS mirror would leave the pair's drains
+  about 0.03 V above their sources at slow_1p08V_m40C.
+- VCB. Minc and the booster's cascodes take their gate from a new 1 uA
+  PMOS diode instead of VCP. It sits 0.17 V above VCP at typical, so Min
+  keeps 0.13 V (slow) to 0.19 V (fast) of drain voltage and Moutc the rest
+  of the 0.3 V. MPDc stays on VCP.
+- Moutc is 8/1 um in one finger. It no longer needs to match Minc, and
+  its drain junction sets the output resistance at fast_1p32V_125C. At
+  48/1 um the IOUT slope there was 5.4 nA/V and compliance_range 0.026
+  LSB.
+- Compensation. Xcc (0.5 pF, GB to VDD) sets the crossover near 2 MHz,
+  and Xcf (0.3 pF, GB to XO) carries the loop past Moutc at code 0, where
+  Moutc runs on a few tens of nA. Xcxo is 40 fF (it was 80 fF).
+- Keep-alive copy. Xkr is 0.96 of Xka, so Moutc keeps 16 to 35 nA at
+  code 0 and the booster stays off its upper rail. This offset adds 0.10 to
+  0.22 LSB at code 0, which the end-point DNL removes and the function
+  walk and the gain error count in full.
+- XO pull-down. Xxoq is one 0.3/4 um device.
+- Draw. The booster and VCB take 4 uA from VDD. The supply current at
+  typical rose from 32.9 to 36.6 uA.
+
+The booster's own loop is shown by the booster bench, a Tian probe at the
+gate of the booster's inverting input. The deck carries a copy of the
+mirror and the top with that gate on a probe port, typed out by
+benches/gen_booster.py (``make netlists``), and ``make check-netlists``
+fails when the copy is stale. The copy is the mirror's schematic, so the
+bench will need its own extraction once the mirror is drawn.
+
+Results of ``signoff sim signoff/kowl.toml BENCH --samples 0`` at each
+corner, ladder extracted, every other block schematic:
+
+=====================================  ========  ========  ========  ========  ==========
+Row or figure                          Limit     typ       slow      fast      Signed off
+=====================================  ========  ========  ========  ========  ==========
+compliance_range (own row), LSB        0.25      0.0024    0.0020    0.0098    0.52 fast
+Same in LSB of 8 bits                            0.0097    0.0078    0.039     2.1 fast
+IOUT slope at 0.5 V, nA/V                        0.20      0.41      1.00
+booster_phase_margin (own row), deg    55 min    73.9      74.6      75.6
+Booster loop gain, dB                            40 to 41  39 to 40  18 to 40
+phase_margin, deg                      55 min    78.1      79.2      76.5      76.5
+settling, us                           5         0.84      0.56      0.99      0.96
+settling_carry_63_32, us               5         0.73      0.60      0.82      0.81
+settling_carry_32_31, us               5         0.81      0.48      0.95      0.92
+settling_carry_31_32, us               5         0.79      0.67      0.90      0.86
+enable_peak, %                         10        0         0.11      0         0.75
+enable_settle, us                      5         2.03      2.58      2.07      2.23
+ramp_peak, %                           10        0         0.12      0.06      0.76
+ramp_settle, us                        5         2.52      3.07      1.65      2.67
+supply_shift, LSB                      1         0.054     0.069     0.058     0.078
+supply_current, uA                     70        36.6      34.6      38.6      32.9 typ
+dnl, worst of four points, LSB         0.5       0.097     0.095     0.101     0.102
+gain_error, %                          3         0.80      1.00      0.43      1.12
+function, LSB                          0.75      0.18      0.22      0.10      0.097
+IOUT at code 0, nA                               28.5      35.2      15.7      15.2 fast
+IOUT with EN low, nA                             0.08      0.15      1.29
+Droop deviation, code 63, LSB                    5.2       5.7       4.4       6.6
+=====================================  ========  ========  ========  ========  ==========
+
+The signed-off column is the worst corner of the datasheet's tables, or of
+the compliance figures under Open points before this change. The
+compliance figures come from the compliance bench, which also prints the
+booster's worst offset XO - XI over the sweep (1.4, 0.4 and 3.0 mV) and at
+code 0 (2.8, 0.8 and 10.0 mV). At fast_1p32V_125C the booster works near
+its upper edge at code 0, where its loop gain falls to 18 dB. The enable
+rows settle 0.35 to 0.4 us later at slow than in the signed-off design.
+
+The model bench (``signoff sim signoff/kowl.toml model --samples 0``) gives
+G of 1.0055, 1.0073 and 1.0028 at typical, slow and fast, against 1.0056,
+1.0077 and 1.0097 signed off. The ladder is unchanged, so the mirror's gain
+moved by 0.01, 0.04 and 0.69 %. At fast Mout used to gain from its larger
+drain voltage. model_agreement is 0.011 to 0.014 LSB. The step's time
+constant tau rose from 54, 154 and 74 ns to 134, 192 and 267 ns. At code 0
+GB sits about 0.2 V (typical) to 0.45 V (fast) above its full-scale level
+and has to slew down, but we have not traced the step further. The
+settling rows, which run to 0.5 LSB, moved by at most 0.03 us.
+
+Under mismatch (``signoff sim signoff/kowl.toml compliance --samples 30``
+at each corner, final circuit) every sample kept its booster in range.
+compliance_range stayed at 0.0022 to 0.0026 LSB (typical), 0.0017 to
+0.0023 (slow) and 0.0094 to 0.0101 (fast). IOUT at code 0 was at least
+12.9 nA (typical), 14.1 nA (slow) and 5.3 nA (fast), with a sigma of 4.2
+to 7.7 nA. The booster's offset was at most 7.2 mV over the sweep at code
+63 (fast) and 14.2 mV at code 0 (fast). The five-sample run at typical alone
+gave 0.0022 to 0.0025 LSB and at least 16.9 nA at code 0.
+
 Design failures
 ---------------
 
@@ -446,6 +544,40 @@ Design failures
     1.17 %, settled in 2.20 to 2.99 us) and 8 at fast (peaks 0 %, 2.15 to
     2.45 us). So the steering-ready detector holds under mismatch too.
 
+13. The booster lost its phase margin at code 0 without Xcf, and at code
+    63 without Xcc. Cause: at code 0 Moutc runs on a few tens of nA, so the
+    pole at XO falls below the crossover, and with Xcf alone the crossover
+    rises to about 10 MHz. Figures without Xcf: 38.3, 43.3 and 51.3 deg at
+    code 0 (typical, slow, fast). Without Xcc: 44.2, 45.9 and 44.0 deg at
+    code 63. Fix: both, 0.5 pF to VDD and 0.3 pF to XO, which give 73.9 deg
+    or more (booster bench).
+
+14. The booster sat at the edge of its range at code 0, ff and 125 C.
+    Cause: with XO held at XI, Mout no longer gains the few nA that a
+    larger drain voltage gave it, so with Xkr at 0.98 of Xka Moutc carried
+    7 nA there (operating point with IOUT at 0.5 V), the booster's offset
+    was 12 mV and its loop gain 11 dB (booster bench, code 0). Fix: Xkr
+    at 0.96 of Xka. IOUT at code 0 is now 15.7 nA at that corner and at
+    least 5.3 nA in each of 30 mismatch samples, with the booster's offset
+    at most 14.2 mV. The cost is the code-0 offset in the table above.
+
+15. The linearity sweep lost its operating point at fast_1p32V_125C,
+    -40 C, 1.08 V (code 3, and code 21 with Xkr at 0.98). Cause: not fully
+    traced. Every point of today's sweep falls back to gmin stepping, and
+    here gmin stepping, source stepping and the transient fallback all
+    failed. The XO pull-down was then two 0.3/2 um NMOS in series, whose
+    middle node is held only by the leakage of two off devices. A fresh
+    operating point at code 3 converged. Fix: one 0.3/4 um device. The
+    sweep from code 0 to 8 then converged at that point, and so did all 15
+    linearity runs. Note that the sweep also converged with either
+    compensation capacitor removed, so the outcome of the gmin fallback
+    depends on details that have no physical meaning. Only a sweep that
+    converges point to point (review case RS-3) makes it safe.
+
+16. One 0.3/1 um XO pull-down took 12 nA of Moutc's 18 nA at code 0,
+    fast_1p32V_125C (compliance bench). Fix: 0.3/4 um, which takes 3 nA
+    more than the series pair.
+
 Open points
 -----------
 
@@ -455,16 +587,8 @@ Open points
   control lines; the carries bench prints both, and every carry settles
   within 0.93 us.
 
-- Compliance away from the row's corner. The row is set at 1.08 V, slow,
-  -40 C, where the extracted ladder gives 0.092 LSB. At typical the change
-  over 0.3 V to VDD - 0.3 V is 0.29 LSB and at fast_1p32V_125C 0.52 LSB
-  (``signoff sim signoff/kowl.toml compliance --corner
-  typ_1p20V_27C,fast_1p32V_125C``, ladder extracted, with the 96/2 um
-  mirror). IOUT stays within 0.25 LSB to VDD - 0.31 V (typical) and
-  VDD - 0.37 V (fast, 125 C), then Mout and Moutc leave saturation, because
-  their saturation voltage of about 4 Ut each grows with temperature. A
-  cascode bias that gives Mout no more than it needs would recover part of
-  it. The datasheet states the range.
+- The booster's code-0 offset (16 to 35 nA) is 0.4 to 0.9 LSB in 8-bit
+  terms, where a walk measured from zero at code 0 will count it.
 - In one of the 30 mismatch samples (sample 21) the DC sweep reached code
   40 only through ngspice's transient fallback, and signoff notes it. The
   same sample was run again outside signoff with the code bits ramped over

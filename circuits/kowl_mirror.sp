@@ -15,10 +15,8 @@ Xka IOUTL VBN VSS VSS sg13_lv_nmos w=2.5u l=20u ng=1 as=0.85p ad=0.85p ps=5.68u 
 * The mirror carries the keep-alive, and a copy of it is taken back out at XO, so Moutc delivers only the
 * ladder current. Returning it into MI fails hot, where MI rises to within 0.1 V of VDD at code 0.
 * Where the copy exceeds the keep-alive, IOUT clips at code 0 and code 1 loses the difference, so the
-* keep-alive is kept small and its two devices long.
-* The copy is 4 % short of the keep-alive, so Moutc keeps a few tens of nA at code 0 and the booster
-* stays off its upper rail. With XO held at XI, Mout no longer gains the few nA that a larger drain voltage
-* gave it, and at 2 % short Moutc was left 7 nA at ff and 125 C, with the booster at the edge of its range.
+* keep-alive is kept small and its two devices long, and the copy is 4 % short. Moutc then keeps 16 to
+* 35 nA at code 0 and the booster stays off its upper rail. At 2 % short it was left 7 nA at ff and 125 C.
 Xkr KN VBN VSS VSS sg13_lv_nmos w=2.4u l=20u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 0.96 of Xka
 Xkc XO VCN KN VSS sg13_lv_nmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ MND's density, holds KN at VX like IOUTL
 
@@ -37,8 +35,8 @@ Xmpd XD PD VDD VDD sg13_lv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u p
 Xmpdc PD VCP XD VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 Xmiq MI EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off when off
 * Pulling XO to VSS reverse-biases Moutc, because two off PMOS in series still leak about 1 nA at 27 C.
-* Long, because at 0.3/1 um it took 12 nA of Moutc's 18 nA at code 0, ff and 125 C. Two in series leak
-* less, but their middle node is held by leakage alone and the linearity sweep lost its operating point.
+* Long, because at 0.3/1 um it took 12 nA of Moutc's 18 nA at code 0, ff and 125 C. With two in series,
+* whose middle node is held by leakage alone, the linearity sweep lost its operating point at ff, -40 C.
 Xxoq XO ENB VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xpdq PD EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

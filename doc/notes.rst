@@ -430,7 +430,23 @@ compliance_range stayed at 0.0022 to 0.0026 LSB (typical), 0.0017 to
 12.9 nA (typical), 14.1 nA (slow) and 5.3 nA (fast), with a sigma of 4.2
 to 7.7 nA. The booster's offset was at most 7.2 mV over the sweep at code
 63 (fast) and 14.2 mV at code 0 (fast). The five-sample run at typical alone
-gave 0.0022 to 0.0025 LSB and at least 16.9 nA at code 0.
+gave 0.0022 to 0.0025 LSB and at least 16.9 nA at code 0. Five samples of
+the booster bench at typical gave 73.3 to 83.1 deg.
+
+The booster and compliance benches were also run at four crossings of the
+ranges (``--at vdd=1.08`` at fast, ``--at temp=125`` and ``--at vdd=1.32``
+at slow, ``--at temp=-40`` at fast):
+
+=============================  ===========  ================  ==============
+Crossing                       Margin, deg  compliance, LSB   Least gain, dB
+=============================  ===========  ================  ==============
+ff, 1.08 V, 125 C              76.3         0.0097            17.0
+ss, 1.08 V, 125 C              75.9         0.0124            36.1
+ff, 1.32 V, -40 C              71.6         0.0015            42.4
+ss, 1.32 V, -40 C              74.1         0.0016            41.5
+=============================  ===========  ================  ==============
+
+Margin and gain are the least of codes 0, 1 and 63 on the booster bench.
 
 Design failures
 ---------------

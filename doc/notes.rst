@@ -605,6 +605,18 @@ Open points
 
 - The booster's code-0 offset (16 to 35 nA) is 0.4 to 0.9 LSB in 8-bit
   terms, where a walk measured from zero at code 0 will count it.
+- The closed booster loop makes the linearity sweep's gmin fallback fail
+  more often. In ``signoff sim signoff/kowl.toml linearity --corner
+  typ_1p20V_27C --samples 10`` sample 2 lost its operating point at code
+  25, where gmin stepping, source stepping and the transient fallback all
+  failed. Its deck ran through every code with the signed-off mirror, and
+  with this mirror when Moutc's gate was tied to VCP. With the code bits
+  ramped over quarter-code steps (a scratch copy of the bench) it
+  converged too, with 96 gmin fallbacks over 253 points. The other nine
+  samples gave a worst DNL of 0.197 LSB, a worst INL of 0.193 LSB and at
+  least 14.4 nA at code 0. The mismatch rows of the linearity bench need a
+  sweep that converges point to point (review case RS-3) before they can
+  rely on this mirror.
 - In one of the 30 mismatch samples (sample 21) the DC sweep reached code
   40 only through ngspice's transient fallback, and signoff notes it. The
   same sample was run again outside signoff with the code bits ramped over

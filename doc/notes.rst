@@ -614,9 +614,13 @@ Open points
   ramped over quarter-code steps (a scratch copy of the bench) it
   converged too, with 96 gmin fallbacks over 253 points. The other nine
   samples gave a worst DNL of 0.197 LSB, a worst INL of 0.193 LSB and at
-  least 14.4 nA at code 0. The mismatch rows of the linearity bench need a
-  sweep that converges point to point (review case RS-3) before they can
-  rely on this mirror.
+  least 14.4 nA at code 0. A shorter booster mirror (Xbm1 and Xbm2 at
+  1/2 um, loop gain 33 dB, compliance_range 0.0055, 0.0042 and 0.0173 LSB,
+  booster margin 81.6 deg or more) let sample 2 and the crossing of
+  failure 15 converge, but then fast_1p32V_125C at -40 C and 1.32 V lost
+  its operating point, so it was not kept. The mismatch rows of the
+  linearity bench need a sweep that converges point to point (review case
+  RS-3) before they can rely on this mirror.
 - In one of the 30 mismatch samples (sample 21) the DC sweep reached code
   40 only through ngspice's transient fallback, and signoff notes it. The
   same sample was run again outside signoff with the code bits ramped over

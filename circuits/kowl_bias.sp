@@ -13,22 +13,43 @@ Xrepc IREF VCN rd VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u 
 Xrpd rd VCN IREF IREF sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 10 uA near 0.1 V drop at VSG = VG
 
 * VG DRIVER
-* The OTA senses the current that Xrx carries from the pin into the bus and adds about as much
-* again, so the bus recovers faster than through the replica's gm alone. The bus is the loop's
-* dominant pole, so a heavier bus only adds phase margin. Any current the OTA puts out at balance
-* flows in Xrx and is taken from the replica, so both halves are cascoded: without the cascodes the
-* input pair's drains differed by 0.2 V at 1.32 V and IOUT rose by 0.8 %. With EN low the tail and
-* the PMOS cascodes are off and Xrx alone holds VG at the pin.
-Xrx IREF VG VSS rhigh w=1u l=15u $ 22 kohm, at 44 kohm the pin overshot VG after the enable kick
-Xdt dtail VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, two VBN diodes wide
-Xdi1 da IREF dtail VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long and narrow, so the pair keeps 0.12 V under its cascodes
-Xdi2 db VG dtail VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xdc1 dload VG da VSS sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ gate at VG, wide for a low VGS
-Xdc2 VG VG db VSS sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-Xdl1 pa dload VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xdl2 pb dload VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xdp1 dload VCP pa VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ on the mirror's VCP, off with EN low
-Xdp2 VG VCP pb VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* A current-mirror OTA senses the voltage across Xrx, which carries the replica's current error from the
+* pin into the bus, and pushes five times its pair's difference into VG, so it can source or sink 10 uA
+* while the steering gates take their charge. The bus is the loop's dominant pole. Its transconductance
+* falls by about half from slow to fast, so Xcvg keeps the lightest bus heavy enough for the margin at
+* slow while the heaviest still crosses above 160 kHz at fast. With EN low the tail and every mirror are
+* off and Xrx alone holds VG at the pin.
+Xrx IREF VG VSS rppd w=0.5u l=130u $ 68 kohm, rppd because rhigh's temperature drift doubled the spread of the loop gain
+Xdt dtail VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 uA, four VBN diodes wide
+Xdi1 da IREF dtail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, 1 mV offset sigma
+Xdi2 db VG dtail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* PMOS mirrors
+* Xdm and Xdop have their drains at the same level on VCP, so their errors cancel at the output.
+Xdl1 da da VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xdl2 db db VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xdm dmc db VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xdmc dn VCP dmc VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xdop dopc da VDD VDD sg13_lv_pmos w=10u l=4u ng=5 as=2.04p ad=1.7p ps=14.08u pd=11.4u $ five times Xdl1
+Xdopc VG VCP dopc VDD sg13_lv_pmos w=10u l=1u ng=5 as=2.04p ad=1.7p ps=14.08u pd=11.4u
+
+* NMOS mirror
+* Xdonc's gate sits one Xdn gate-source voltage above Xdonc's own, so Xdon's drain matches Xdn's at every
+* corner. On VCN it was 0.17 V higher at fast and put 0.8 uA of systematic current into the bus.
+Xdn dn dn VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xdon donc dn VSS VSS sg13_lv_nmos w=10u l=4u ng=5 as=2.04p ad=1.7p ps=14.08u pd=11.4u $ five times Xdn
+Xdonc VG ncas donc VSS sg13_lv_nmos w=10u l=1u ng=5 as=2.04p ad=1.7p ps=14.08u pd=11.4u
+Xnb1 ncas VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xnb2 ncas ncas nbm VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Xdonc's density
+Xnb3 nbm nbm VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Xdn's density
+
+* Power-down
+Xdqa da EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdqb db EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdqn dn ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Reservoir
+Xcvg VSS VG VSS VSS sg13_lv_nmos w=500u l=10u ng=50 as=85p ad=85p ps=550u pd=550u $ about 75 pF, see the note above
 
 * LIFT
 * 20 uA of ladder and replica plus 1 uA of master give 0.13 V, flat over temperature.
@@ -56,6 +77,11 @@ Xsnk VXR VBN VSS VSS sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd
 Xcnp VCN VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA into MNR
 Xmnr VCN VCN VXR VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ MND at 1.2 times its density
 Xcnq VCN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ turns MND off when off
+* With VDD at 0 nothing else holds VCN, so the pin followed it down for tens of us. Xunp takes its
+* gate drive from the pin, which IREF keeps up, and Xcnu then holds VCN at VSS until VDD rises.
+Xunp unpowered VDD IREF IREF sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xunn unpowered VDD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xcnu VCN unpowered VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VCP
 * A PMOS diode at about 46 times the cascodes' full-scale density puts VCP some 0.12 V below what the

@@ -14,12 +14,12 @@ Xrpd rd VCN IREF IREF sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u p
 
 * VG DRIVER
 * A current-mirror OTA senses the voltage across Xrx, which carries the replica's current error from the
-* pin into the bus, and pushes five times its pair's difference into VG, so it can source or sink 10 uA
+* pin into the bus, and pushes six times its pair's difference into VG, so it can source or sink 24 uA
 * while the steering gates take their charge. The bus is the loop's dominant pole. Its transconductance
 * falls by about half from slow to fast, so Xcvg keeps the lightest bus heavy enough for the margin at
 * slow while the heaviest still crosses above 160 kHz at fast. With EN low the tail and every mirror are
 * off and Xrx alone holds VG at the pin.
-Xrx IREF VG VSS rppd w=0.5u l=130u $ 68 kohm, rppd because rhigh's temperature drift doubled the spread of the loop gain
+Xrx IREF VG VSS rppd w=0.5u l=110u $ 56 kohm, rppd since rhigh's temperature drift doubled the spread of the loop gain
 Xdt dtail VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 uA, four VBN diodes wide
 Xdi1 da IREF dtail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, 1 mV offset sigma
 Xdi2 db VG dtail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -30,15 +30,15 @@ Xdl1 da da VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 Xdl2 db db VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xdm dmc db VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xdmc dn VCP dmc VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xdop dopc da VDD VDD sg13_lv_pmos w=10u l=4u ng=5 as=2.04p ad=1.7p ps=14.08u pd=11.4u $ five times Xdl1
-Xdopc VG VCP dopc VDD sg13_lv_pmos w=10u l=1u ng=5 as=2.04p ad=1.7p ps=14.08u pd=11.4u
+Xdop dopc da VDD VDD sg13_lv_pmos w=12u l=4u ng=6 as=2.38p ad=2.04p ps=16.76u pd=14.08u $ six times Xdl1
+Xdopc VG VCP dopc VDD sg13_lv_pmos w=12u l=1u ng=6 as=2.38p ad=2.04p ps=16.76u pd=14.08u
 
 * NMOS mirror
 * Xdonc's gate sits one Xdn gate-source voltage above Xdonc's own, so Xdon's drain matches Xdn's at every
 * corner. On VCN it was 0.17 V higher at fast and put 0.8 uA of systematic current into the bus.
 Xdn dn dn VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xdon donc dn VSS VSS sg13_lv_nmos w=10u l=4u ng=5 as=2.04p ad=1.7p ps=14.08u pd=11.4u $ five times Xdn
-Xdonc VG ncas donc VSS sg13_lv_nmos w=10u l=1u ng=5 as=2.04p ad=1.7p ps=14.08u pd=11.4u
+Xdon donc dn VSS VSS sg13_lv_nmos w=12u l=4u ng=6 as=2.38p ad=2.04p ps=16.76u pd=14.08u $ six times Xdn
+Xdonc VG ncas donc VSS sg13_lv_nmos w=12u l=1u ng=6 as=2.38p ad=2.04p ps=16.76u pd=14.08u
 Xnb1 ncas VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
 Xnb2 ncas ncas nbm VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Xdonc's density
 Xnb3 nbm nbm VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Xdn's density
@@ -49,7 +49,7 @@ Xdqb db EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 Xdqn dn ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Reservoir
-Xcvg VSS VG VSS VSS sg13_lv_nmos w=500u l=10u ng=50 as=85p ad=85p ps=550u pd=550u $ about 75 pF, see the note above
+Xcvg VSS VG VSS VSS sg13_lv_nmos w=500u l=10u ng=50 as=85p ad=85p ps=550u pd=550u $ about 58 pF
 
 * LIFT
 * 20 uA of ladder and replica plus 1 uA of master give 0.13 V, flat over temperature.

@@ -337,79 +337,145 @@ figure of the table.
 VG driver
 ---------
 
-The gate bus VG was held only by the replica's gm through the IREF pin, so
-every code step dipped VG and the ladder current recovered with the bus's
-own time constant (design review DR-15). The bias block now drives VG from
-an OTA that senses the current Xrx (22 kohm, rhigh) carries from the pin to
-the bus and adds about as much again. The replica, master and sensor gates
-sit on the block's new VGSENSE pin, which the top ties to VG, so that the
+The bias block drives the gate bus VG with a current-mirror OTA (design
+review DR-15, review case RS-5). IREF enters the pin, where the replica
+takes it through its cascode Xrepc, and Xrx (56 kohm, rppd) joins the pin
+to VG. Whatever the replica does not take flows in Xrx. The OTA has its
+non-inverting input at the pin and its inverting input at the VG pin, and
+it pushes six times its pair's difference current into the bus. At balance
+the pin sits within about 1 mV of VG, so the replica carries IREF while
+Xrepc on VCN holds its drain at the ladder's output level. The replica,
+master and sensor gates sit on VGSENSE, which the top ties to VG, so the
 loop can be opened between the driver and every gate on the bus.
 
-- Loop. The bus is the dominant pole and the pin's capacitance behind Xrx
-  the second one, so a heavier bus only adds phase margin. The OTA is a
-  cascoded NMOS pair on 2 uA from VBN, with its PMOS cascodes on VCP, so EN
-  low turns it off and leaves Xrx holding VG at the pin as before.
-- Accuracy. At balance the OTA's output current flows in Xrx and is taken
-  from the replica. Without cascodes the input pair's drains differed by
-  0.2 V at 1.32 V, and the gain error at typical, -40 C and 1.32 V rose
-  from 0.76 % to 1.58 %. With the cascodes (NMOS gates at VG) the
-  same runs moved by -0.004 % at 1.08 V and +0.063 % at 1.32 V against the
-  replica hold (linearity bench, typical, -40 C, ladder extracted).
+- Output stage. The output is the drain pair of two 6:1 mirrors (Xdop
+  cascoded on VCP, Xdon on ncas), so the OTA sources or sinks up to 24 uA
+  and the bus stays the loop's only low pole. A heavier bus then only adds
+  phase margin. We did not use a follower, because an NMOS source follower
+  or a flipped voltage follower puts its input a gate-source voltage above
+  VG, about 1.2 V at slow_1p08V_m40C. A two-stage amplifier with Miller
+  compensation would need some 20 uA in its output device alone to keep
+  its output pole above the crossover with 220 pF.
+- Loop. The loop's transconductance is the replica's gm times 1 + Go Rx,
+  with Go the OTA's. Both gm fall with temperature, so it is about 1.8
+  times larger at slow than at fast. The drawn bus acts as about 11 pF on
+  the loop, since the ladder's internal nodes follow its gates, so alone it
+  would cross near 3 MHz at slow. There the pin's capacitance behind Xrx
+  (the reference's 1 pF included) costs most of the margin. Xcvg, a
+  500/10 um NMOS gate on VG (about 58 pF), holds the crossing below 1 MHz.
+  It takes about a third of the ladder's area, and it also shares the
+  charge that the steering gates draw.
+- Accuracy. Any systematic output current of the OTA flows in Xrx and is
+  taken from the replica. Xdm and Xdop have their drains at one level on
+  VCP, so their errors cancel, and ncas puts Xdon's drain at Xdn's (two
+  diodes at the densities of Xdn and Xdonc on 1 uA). The pin sits 0.11,
+  0.013 and 1.53 mV above VG at typical, slow and fast, 2 to 30 nA in
+  Xrx.
+- Power-down. EN low turns off the tail (VBN), both PMOS mirrors (Xdqa, Xdqb
+  and VCP), the NMOS mirror (Xdqn) and ncas (VBP), and Xrx alone holds VG at
+  the pin.
+- Supply off. Xunp, Xunn and Xcnu hold VCN at VSS while VDD is 0, so the
+  pin stays put before a supply ramp (failure 27).
 - Stability bench. benches/vg_stability.sp wires the blocks as the top does
   at code 32, with a Tian probe between the bias block's VG pin (vg_drv) and
   the bus, once as drawn and once with 184 pF added. measure/vg_margin.py
-  prints pm_deg and pm_220p_deg with measure/loopgain.py's method.
+  prints pm_deg and pm_220p_deg with measure/loopgain.py's method, and the
+  unity-gain frequency of each.
 
-Figures from ``signoff sim signoff/kowl.toml BENCH --corner ...`` on the
-final circuit, ladder extracted, other blocks as schematics:
+Figures from ``signoff sim signoff/kowl.toml BENCH --corner CORNER
+--samples 0 -j 1`` on the final circuit, ladder extracted, other blocks as
+schematics. The time constant is 1/(2 pi f) of the heavy bus's unity-gain
+frequency.
 
-=============================  =================  ================  ================
-Figure                         typ_1p20V_27C      slow_1p08V_m40C   fast_1p32V_125C
-=============================  =================  ================  ================
-vg_phase_margin (deg)          81.5               74.7              87.7
-vg_phase_margin_220p (deg)     89.6               89.3              90.5
-Unity gain, bus as drawn       0.88 MHz           1.07 MHz          0.63 MHz
-Unity gain, 184 pF added       41 kHz             51 kHz            31 kHz
-enable_peak, ramp_peak (%)     0.23, 0.25         5.20, 5.26        0, 0
-enable_settle, ramp (us)       1.86, 2.31         2.60, 3.02        2.08, 2.22
-settling (us)                  0.47               0.81              0.76
-``settling_carry_*`` (us)      0.49, 0.55, 0.51   0.56, 0.74, 0.46  0.70, 0.80, 0.74
-phase_margin (deg)             77.9 to 81.1       78.7 to 81.6      76.4 to 79.9
-dnl, four temp and vdd (LSB)   0.026 to 0.097     0.027 to 0.096    0.026 to 0.102
-gain_error (%)                 0.61               0.68              1.30
-sweep_fallbacks                63                 63                63
-supply_current (uA)            35.6
-=============================  =================  ================  ================
+================================  ============  =============  ===============  ===============
+Figure                            Limit or aim  typ_1p20V_27C  slow_1p08V_m40C  fast_1p32V_125C
+================================  ============  =============  ===============  ===============
+vg_phase_margin, deg              55 min        62.3           59.2             69.3
+vg_phase_margin_220p, deg         55 min        80.6           79.2             83.9
+Unity gain, bus as drawn                        0.81 MHz       0.97 MHz         0.57 MHz
+Unity gain, 184 pF added          160 kHz aim   249 kHz        301 kHz          171 kHz
+Time constant, 184 pF added       1 us aim      0.64 us        0.53 us          0.93 us
+glitch_63_32, LSB                 2             0.53           0.014            0.96
+glitch_63_0, LSB                  2             0.085          0.15             0.003
+VG dip, 63 to 32 and 63 to 0, mV                6.5, 7.6       4.1, 4.8         7.9, 10.0
+enable_peak, ramp_peak, %         10            0.12, 0.15     0.002, 0.002     0.91, 3.77
+enable_settle, ramp_settle, us    5             2.44, 2.92     3.39, 4.08       2.15, 2.38
+settling, us                      5             0.81           0.95             0.85
+phase_margin, deg                 55 min        78.0 to 81.3   79.2 to 82.1     76.3 to 80.0
+function, LSB                     0.75          0.18           0.22             0.10
+supply_shift, LSB                 1             0.065          0.078            0.100
+supply_current, uA                70            54.3
+IDD with EN low, uA                             0.018          0.0012           1.24
+Pin above VG, mV                                0.11           0.013            1.53
+================================  ============  =============  ===============  ===============
 
-The other rows were run on the same circuit at the three corners and
-are met: function 0.054 to 0.097 LSB, node_match 0.08 to 0.14 mV,
-supply_shift 0.08 to 0.12 LSB and compliance 0.092 LSB at its corner. Two
-figures outside the rows moved. With EN low IDD is 0.0073 uA at typical
-and 0.97 uA at fast_1p32V_125C (function bench), against 0.013 and 0.73 uA
-before, because the OTA's off branches leak into VG at 125 C. The droop
-bench's recovery to 0.5 LSB is 0.11 to 0.21 us at typical and slow but up
-to 0.25 us at fast_1p32V_125C, over the 0.2 us that the datasheet states,
-with deviations of 4.6 to 6.4 LSB.
+The driver costs supply current, 54.3 uA at typical against the 36.6 uA
+of the Boosted output table below, and some start-up and step time at
+slow, where that table gives 0.56 us for settling and 3.07 us for
+ramp_settle (0.95 and 4.08 us now), since the OTA has to charge the
+reservoir. Those two figures were not rerun on the merged design. The
+function bench on the merged design gave IDD with EN low of 0.017 and
+1.17 uA at typical and fast, so the new branches add 0.07 uA of leakage at
+125 C. Its walk error did not move (0.18 and 0.10 LSB).
 
-The carries bench at typical, before and after the driver (same ladder
-extraction):
+The pin offset is from an operating point at code 32 (scratch copy of the
+stability deck). A scratch deck of the bias block alone with a two-unit
+stack at VG and LIFT, its drain held through a copy of MND on VCN (the
+locked replica_error row of kowl_bias, which no configuration runs yet),
+gives 0.016, -0.063 and 0.001 % against 0.066, -0.090 and 0.377 % for the
+2 uA driver. benches/blocks/bias.sp was run by hand with ngspice at
+typical and ran through. It prints levels, not the replica error.
 
-=========================  ==========  =========
-Figure                     Replica     Driver
-=========================  ==========  =========
-vg_dip 63 to 32 (mV)       101.6       116.8
-vg_dip 32 to 31 (mV)       131.0       150.3
-vg_dip 31 to 32 (mV)       132.0       151.3
-settle 63 to 32 (us)       0.70        0.49
-settle 32 to 31 (us)       0.78        0.55
-settle 31 to 32 (us)       0.75        0.51
-wrong-way 31 to 32 (LSB)   8.09        8.14
-=========================  ==========  =========
+The carries bench before (the 2 uA driver, merged design) and after, same
+ladder extraction:
 
-The dip is deeper because the pin's own capacitance no longer sits on the
-bus, and it is still set by the charge of the steering gates, which no
-driver of a few uA can supply within the switch edge. The driver shortens
-the recovery, and the wrong-way move stays with the steering charge.
+===============  ======================  ======================  ======================
+Step             Excursion, LSB          VG dip, mV              Settling, us
+                 typ / slow / fast       typ / slow / fast       typ / slow / fast
+===============  ======================  ======================  ======================
+63 to 32 before  3.93 / 2.23 / 4.83      40.1 / 41.7 / 52.2      0.75 / 1.15 / 0.86
+63 to 32 after   0.53 / 0.014 / 0.96     6.5 / 4.1 / 7.9         0.45 / 0.60 / 0.46
+32 to 31 before  8.28 / 19.02 / 5.53     55.9 / 65.4 / 66.6      0.77 / 1.47 / 0.98
+32 to 31 after   6.25 / 3.72 / 6.37      7.6 / 4.8 / 9.9         0.48 / 0.81 / 0.57
+31 to 32 before  14.04 / 23.54 / 8.60    56.3 / 65.8 / 67.4      0.78 / 1.43 / 0.93
+31 to 32 after   4.18 / 10.22 / 1.29     7.6 / 4.8 / 10.0        0.44 / 0.74 / 0.48
+32 to 63 before  4.18 / 4.13 / 2.71      39.6 / 41.2 / 51.3      0.78 / 1.28 / 1.01
+32 to 63 after   1.66 / 1.89 / 2.56      6.5 / 4.1 / 8.0         0.44 / 0.81 / 0.51
+63 to 0 before   3.15 / 2.00 / 1.93      57.5 / 66.4 / 68.7      0.59 / 0.75 / 0.61
+63 to 0 after    0.085 / 0.15 / 0.003    7.6 / 4.8 / 10.0        0.58 / 0.74 / 0.62
+===============  ======================  ======================  ======================
+
+The dip falls six- to fourteen-fold, from the reservoir's share of the
+steering charge and from the OTA's 24 uA. glitch_63_32 and glitch_63_0 are
+met at every corner. The one-LSB carries keep most of their glitch, which
+comes from the steering pairs (failure 14).
+
+Attempts, each a scratch copy of the stability deck at slow and fast
+(margin of the bus as drawn, unity gain with 184 pF added):
+
+==========================================================  ==================  ==================
+Cut                                                         slow                fast
+==========================================================  ==================  ==================
+5:1 mirrors at L = 2 um, 4 uA, 44 kohm rhigh, 23 pF         no operating point  78.3 deg, 112 kHz
+5:1 at L = 4 um (PMOS 4/4 um), 44 kohm rhigh, 23 pF         39.0 deg, 402 kHz   73.0 deg, 115 kHz
+5:1 at L = 4 um (PMOS 2/4 um), 22 kohm rhigh, 35 pF         73.0 deg, 167 kHz   (not run)
+the same, 21 kohm rppd                                      no operating point  83.0 deg, 78 kHz
+the same, 32 kohm rppd                                      71.4 deg, 177 kHz   77.8 deg, 105 kHz
+the same, 43 kohm rppd, ncas                                63.8 deg, 225 kHz   72.4 deg, 130 kHz
+the same, 5 uA tail, 46 pF                                  71.0 deg, 184 kHz   75.8 deg, 124 kHz
+51 kohm rppd, 46 pF                                         62.8 deg, 248 kHz   72.0 deg, 142 kHz
+66 kohm rppd, 46 pF                                         53.9 deg, 309 kHz   65.2 deg, 176 kHz
+66 kohm rppd, 58 pF (first commit, failure 26)              57.8 deg, 296 kHz   68.6 deg, 168 kHz
+56 kohm rppd, 58 pF                                         63.3 deg, 257 kHz   72.7 deg, 146 kHz
+43 kohm rppd, 7:1 mirrors, 58 pF                            no operating point  72.7 deg, 156 kHz
+56 kohm rppd, 6:1 mirrors, 58 pF (final)                    59.2 deg, 301 kHz   69.3 deg, 171 kHz
+the final with a PMOS Xcvg (about 19 pF)                     40.1 deg, 354 kHz   53.4 deg, 201 kHz
+==========================================================  ==================  ==================
+
+"No operating point" means the AC deck's operating point fell to the
+transient fallback and did not finish. A 22 kohm rhigh cut with 35 pF gave
+0.99 and 0.44 LSB for glitch_63_32 and glitch_63_0 at typical (carries
+bench), with dips of 9.8 and 11.3 mV.
 
 Boosted output (DR-17)
 ----------------------
@@ -818,22 +884,61 @@ Design failures
     fast_1p32V_125C (compliance bench). Fix: 0.3/4 um, which takes 3 nA
     more than the series pair.
 
+23. The Tian probe of the new driver read positive feedback (loop gain
+    -2.2 at 1 Hz) with the OTA's inverting input on VGSENSE. Cause: the pin
+    follows the driver's side of the probe through Xrx, so an OTA that
+    compares the pin with the bus saw its own output at its non-inverting
+    input, a local positive loop that the closed top hides. Fix: the
+    inverting input at the VG pin, so the OTA senses the voltage across Xrx
+    alone, as the 2 uA OTA did.
+
+24. The OTA's output mirrors put their systematic current into the bus, and
+    the replica lacked it. The first cut (plain 2/2 um mirrors, 22 kohm
+    rhigh) held the pin 5.6 mV above VG at typical, 253 nA or 2.5 % of
+    IREF. With cascodes on VCP and VCN it was 99 nA at fast_1p32V_125C
+    (44 kohm), because Xdon's drain sat 0.17 V above Xdn's, and with the
+    mirrors at L = 4 um 57 nA. Fix: Xdonc's gate on ncas, one Xdn
+    gate-source voltage above its own, which left 1.07 mV (24 nA) at fast
+    and 0.05 mV at typical (scratch operating points at code 32).
+
+25. With rhigh in Xrx the loop's transconductance was 590 uS at slow and
+    160 uS at fast (5:1 mirrors, 4 uA tail, 44 kohm, about 23 pF on VG), so
+    the bus as drawn crossed at 1.86 MHz with 39.0 deg at slow while the
+    heavy bus crossed at only 115 kHz at fast. Cause: the replica's and the
+    pair's gm fall with temperature, and rhigh (TC1 -2300 ppm/K) falls
+    with them. Fix: rppd (TC1 +170 ppm/K), which brought the ratio to
+    1.8, and a larger reservoir (Xcvg).
+
+26. The typical linearity sweep at -40 C, 1.08 V lost its operating point
+    at code 19 with Xrx at 66 kohm. Dynamic and true gmin stepping, source
+    stepping and the transient operating point all failed there. Cause: as
+    in failures 18 and 21, every point relies on gmin stepping, whose path
+    a small change can break. Scratch copies of that sweep over codes 0 to
+    30 lost it at code 19 with 66 kohm rppd at either width (0.5 or 1 um),
+    and ran through at 22, 44 and 56 kohm and with 66 kohm rhigh. Fix:
+    56 kohm, with 6:1 mirrors in place of 5:1 so that the heavy bus still
+    crosses above 160 kHz at fast.
+
+27. The enable bench's ramp copy moved its pin by 5.11 mV during the idle
+    check at slow_1p08V_m40C, over the bench's 5 mV, so the enable rows
+    were not measured there. Cause: with VDD at 0, Xsen (gate at VG, drain
+    on the dead VDD rail) ties VXR to 0 V, so VCN discharged only through
+    MNR's diode, in a logarithmic tail (0.136 V at 5 us, 0.116 V at
+    20 us), and Xrpd held the pin one source-gate voltage above it. The
+    check is sound: it guards the start state of the ramp. Fix: Xunp, whose
+    source and n-well are the pin, pulls its drain up while VDD is 0, and
+    Xcnu then holds VCN at VSS. Xunn keeps Xcnu off once VDD is up. The
+    pin now drifts by 0.05 mV at slow and 1.9 mV at typical over the
+    check's span.
+
 Open points
 -----------
 
-- The VG dip at code steps (43 to 75 mV since the slow steering edges,
-  100 to 134 mV before) and the glitch of the one-LSB carries stay (see
-  failures 13 and 14). The VG dip needs a driver on VG, because the
-  replica alone restores it.
-- The enable bench's ramp copy at slow_1p08V_m40C waits with VDD at 0, and
-  its IREF pin follows VCN, which discharges slowly (0.136 V at 5 us,
-  0.116 V at 20 us). The bench's idle check allows 5 mV over the last
-  quarter of the wait. It reads 5.11 mV since the steering change
-  (``signoff sim signoff/kowl.toml enable``), so the enable rows are not
-  measured at that corner. A scratch copy of the same deck with the
-  former logic read 4.69 mV, and one with the new logic and a 35 us wait
-  5.66 mV, so a longer wait does not help. VCN has no path to a rail
-  while the supply is off.
+- The one-LSB carries keep their glitch with the VG driver: 6.25, 3.72 and
+  6.37 LSB at 32 to 31 and 4.18, 10.22 and 1.29 LSB at 31 to 32 (typical,
+  slow, fast, carries bench), with VG dips of 4.8 to 10.0 mV. It comes from
+  the steering pairs (failure 14), so glitch_32_31 and glitch_31_32 stay
+  pending.
 
 - Every point of the linearity sweep still falls back to gmin stepping, so
   sweep_fallbacks stays pending. Scratch copies of the linearity deck at

@@ -406,8 +406,23 @@ function, LSB                     0.75          0.18           0.22             
 supply_shift, LSB                 1             0.065          0.078            0.100
 supply_current, uA                70            54.3
 IDD with EN low, uA                             0.018          0.0012           1.24
+dnl, worst of four points, LSB    0.5           0.092, 2 of 4  0.095, 3 of 4    0.097
+gain_error, %                     3             0.79           not measured     0.43
+fallbacks at the corner                         63             not measured     32
 Pin above VG, mV                                0.11           0.013            1.53
 ================================  ============  =============  ===============  ===============
+
+The linearity bench lost its operating point at three of its twelve
+sweeps (failure 26): typical at -40 C, 1.08 V and at 125 C, 1.32 V, and
+slow at -40 C, 1.08 V, which is also the slow corner's own run, so
+gain_error is not measured at slow. The measured points gave dnl 0.026 and
+0.092 LSB at typical, 0.027 to 0.095 at slow and 0.026 to 0.097 at fast.
+A scratch copy of each lost sweep with a fresh operating point at every
+code in place of the sweep converged at all 64 codes for the two typical
+ones (dnl 0.036 and 0.096 LSB, gain error 0.97 and 0.66 %), and failed at
+code 3 for the slow one. Fallbacks dropped from 63 to 31 and 32 at four
+points (typical -40 C, 1.32 V and 125 C, 1.08 V, slow and fast 125 C,
+1.32 V) and stayed at 63 elsewhere.
 
 The driver costs supply current, 54.3 uA at typical against the 36.6 uA
 of the Boosted output table below, and some start-up and step time at
@@ -909,15 +924,27 @@ Design failures
     with them. Fix: rppd (TC1 +170 ppm/K), which brought the ratio to
     1.8, and a larger reservoir (Xcvg).
 
-26. The typical linearity sweep at -40 C, 1.08 V lost its operating point
-    at code 19 with Xrx at 66 kohm. Dynamic and true gmin stepping, source
-    stepping and the transient operating point all failed there. Cause: as
-    in failures 18 and 21, every point relies on gmin stepping, whose path
-    a small change can break. Scratch copies of that sweep over codes 0 to
-    30 lost it at code 19 with 66 kohm rppd at either width (0.5 or 1 um),
-    and ran through at 22, 44 and 56 kohm and with 66 kohm rhigh. Fix:
-    56 kohm, with 6:1 mirrors in place of 5:1 so that the heavy bus still
-    crosses above 160 kHz at fast.
+26. Linearity sweeps lose their operating point with the new driver, and
+    this is not fixed. With 66 kohm (the first commit) the typical sweep at
+    -40 C, 1.08 V stopped near code 19. With the final circuit three of the
+    twelve sweeps stop: typical at -40 C, 1.08 V near code 47 and at
+    125 C, 1.32 V near code 22, and slow at -40 C, 1.08 V at its first code,
+    after its operating point converged. Dynamic and true gmin stepping,
+    source stepping and the transient operating point all fail, the last
+    with a time step too small at a kit buffer. The 2 uA driver runs the
+    two -40 C, 1.08 V sweeps through (scratch copies of the same decks).
+    Cause: not found. Every point relies on gmin stepping (failures 18 and
+    21, Open points), and no single part of the driver decides the outcome.
+    Scratch copies of the slow sweep with one change each stopped near code
+    17 without Xunp, Xunn and Xcnu, at 0 with an ideal 4 uA tail, near 5
+    with 1:1 output mirrors, near 8 at 21 kohm, near 41 with Xdonc on VCN,
+    near 61 without Xcvg, near 10 with Xcvg as 58 pF of MIM, near 19 with a
+    PMOS Xcvg and near 35 with a ratioed Xunp and Xunn. Without both Xcvg
+    and the supply-off devices it passed code 60 (stopped by hand) and ran
+    the typical sweep through. A fresh operating point at code 3 of the
+    slow sweep fails on its own, while fresh operating points at every code
+    of the two typical sweeps converge. The MOS gate of Xcvg also draws
+    42 nA at typical and 261 nA at fast from VG, which the OTA supplies.
 
 27. The enable bench's ramp copy moved its pin by 5.11 mV during the idle
     check at slow_1p08V_m40C, over the bench's 5 mV, so the enable rows
@@ -996,6 +1023,24 @@ Open points
   range (a class-AB follower, for example), which trades the loop's
   bandwidth at 36 pF against its phase margin at 220 pF.
 
+  The current-mirror driver, which sources or sinks 24 uA, did not remove
+  the fallback: the typical run still falls back at 63 points, although
+  four of the twelve sweeps now fall back at 31 or 32. Three sweeps lose
+  their operating point with it (failure 26), so the dnl row is measured
+  at only nine of its twelve points and gain_error not at slow until the
+  sweep converges point to point.
+
+- The heavy bus's crossing (DR-15) was shown with the ideal 184 pF of the
+  VG stability bench. kowl8's bus is the gates of its ladder, whose
+  internal nodes follow them, so it may load the loop less than 220 pF
+  and cross higher. vg_stability was not run with mismatch samples.
+- Xcvg is a 500/10 um NMOS gate, about a third of the ladder's area. A MIM
+  capacitor of the same value (about 39000 um2) gave the same margin but
+  needs room above other circuits, and did not help the sweep.
+- The datasheet still gives the 2 uA driver's figures (VG dip, glitch,
+  supply current, power-down IDD).
+- The locked replica_error row of kowl_bias has no configuration yet. The
+  scratch deck that stands in for it is described under VG driver.
 - The booster's code-0 offset (16 to 35 nA) is 0.4 to 0.9 LSB in 8-bit
   terms, where a walk measured from zero at code 0 will count it.
 - The closed booster loop makes the linearity sweep's gmin fallback fail

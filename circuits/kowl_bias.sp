@@ -15,10 +15,10 @@ Xrpd rd VCN IREF IREF sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u p
 * VG DRIVER
 * A current-mirror OTA senses the voltage across Xrx, which carries the replica's current error from the
 * pin into the bus, and pushes six times its pair's difference into VG, so it can source or sink 24 uA
-* while the steering gates take their charge. The bus is the loop's dominant pole. Its transconductance
-* falls by about half from slow to fast, so Xcvg keeps the lightest bus heavy enough for the margin at
-* slow while the heaviest still crosses above 160 kHz at fast. With EN low the tail and every mirror are
-* off and Xrx alone holds VG at the pin.
+* while the steering gates take their charge. The bus is the loop's dominant pole. The loop's
+* transconductance falls by 45 % from slow to fast, so Xcvg keeps the lightest bus heavy enough for the
+* margin at slow while the heaviest still crosses above 160 kHz at fast. With EN low the tail and every
+* mirror are off and Xrx alone holds VG at the pin.
 Xrx IREF VG VSS rppd w=0.5u l=110u $ 56 kohm, rppd since rhigh's temperature drift doubled the spread of the loop gain
 Xdt dtail VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 uA, four VBN diodes wide
 Xdi1 da IREF dtail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, 1 mV offset sigma

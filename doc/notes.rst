@@ -363,8 +363,8 @@ loop can be opened between the driver and every gate on the bus.
   would cross near 3 MHz at slow. There the pin's capacitance behind Xrx
   (the reference's 1 pF included) costs most of the margin. Xcvg, a
   500/10 um NMOS gate on VG (about 58 pF), holds the crossing below 1 MHz.
-  It takes about a third of the ladder's area, and it also shares the
-  charge that the steering gates draw.
+  Its 5000 um2 of gate is about 40 % of the drawn ladder's area, and it
+  shares the charge that the steering gates draw.
 - Accuracy. Any systematic output current of the OTA flows in Xrx and is
   taken from the replica. Xdm and Xdop have their drains at one level on
   VCP, so their errors cancel, and ncas puts Xdon's drain at Xdn's (two
@@ -1034,9 +1034,9 @@ Open points
   VG stability bench. kowl8's bus is the gates of its ladder, whose
   internal nodes follow them, so it may load the loop less than 220 pF
   and cross higher. vg_stability was not run with mismatch samples.
-- Xcvg is a 500/10 um NMOS gate, about a third of the ladder's area. A MIM
-  capacitor of the same value (about 39000 um2) gave the same margin but
-  needs room above other circuits, and did not help the sweep.
+- Xcvg is a 500/10 um NMOS gate, about 40 % of the drawn ladder (11700 um2).
+  A MIM capacitor of the same value (about 39000 um2) gave the same margin
+  but needs room above other circuits, and did not help the sweep.
 - The datasheet still gives the 2 uA driver's figures (VG dip, glitch,
   supply current, power-down IDD).
 - The locked replica_error row of kowl_bias has no configuration yet. The

@@ -1033,7 +1033,9 @@ Open points
 - The heavy bus's crossing (DR-15) was shown with the ideal 184 pF of the
   VG stability bench. kowl8's bus is the gates of its ladder, whose
   internal nodes follow them, so it may load the loop less than 220 pF
-  and cross higher. vg_stability was not run with mismatch samples.
+  and cross higher. Five mismatch samples of the VG stability bench
+  (``--samples 5``) gave 58.5 to 59.5 deg at slow and 61.9 to 62.6 deg at
+  typical for the bus as drawn. Fast was not run with samples.
 - Xcvg is a 500/10 um NMOS gate, about 40 % of the drawn ladder (11700 um2).
   A MIM capacitor of the same value (about 39000 um2) gave the same margin
   but needs room above other circuits, and did not help the sweep.

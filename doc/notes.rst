@@ -836,9 +836,41 @@ Open points
   while the supply is off.
 
 - Every point of the linearity sweep still falls back to gmin stepping, so
-  sweep_fallbacks stays pending. Scratch copies of the linearity deck at
-  typical, -40 C, 1.08 V, ladder extracted, stepped codes 0 to 6 (63 codes
-  where marked) with the replica hold or the VG driver in the bias block:
+  sweep_fallbacks stays pending. Figures of today's deck (``signoff sim
+  signoff/kowl.toml linearity --corner C --samples 0 -j 1``, ladder
+  extracted, every at-point of the row). Time is the wall time of one
+  ngspice run of 64 codes on the shared machine, 0.9 to 3.6 s a point
+  against the 0.35 s of design review DR-18:
+
+  ===============  ==============  =========  ======  ========  ===========
+  Corner           At              Fallbacks  Time s  DNL LSB   Gain err. %
+  ===============  ==============  =========  ======  ========  ===========
+  typ_1p20V_27C    (corner)        63         164     0.0546    0.836
+  typ_1p20V_27C    -40 C, 1.08 V   63         178     0.0362    0.974
+  typ_1p20V_27C    -40 C, 1.32 V   63         155     0.0259    1.115
+  typ_1p20V_27C    125 C, 1.08 V   31         71      0.0920    0.616
+  typ_1p20V_27C    125 C, 1.32 V   63         174     0.0965    0.763
+  slow_1p08V_m40C  (corner)        63         197     0.0401    0.975
+  slow_1p08V_m40C  -40 C, 1.32 V   63         167     0.0266    1.159
+  slow_1p08V_m40C  125 C, 1.08 V   63         134     0.0952    0.597
+  slow_1p08V_m40C  125 C, 1.32 V   31         77      0.0954    0.783
+  fast_1p32V_125C  (corner)        32         56      0.1006    0.596
+  fast_1p32V_125C  -40 C, 1.08 V   63         189     0.0300    0.953
+  fast_1p32V_125C  -40 C, 1.32 V   63         163     0.0263    1.068
+  fast_1p32V_125C  125 C, 1.08 V   63         127     0.0910    0.461
+  ===============  ==============  =========  ======  ========  ===========
+
+  The slow corner's own point is also its -40 C, 1.08 V point (228 s), and
+  the fast corner's is its 125 C, 1.32 V point (55 s). Where about half of
+  the steps converge (125 C), they are the steps that only raise bit 0. The
+  model bench (``signoff sim signoff/kowl.toml model --corner
+  typ_1p20V_27C --samples 0``) falls back at 63 of the 63 steps of its
+  whole-DAC sweep (130 s) and at 7 of the 7 steps of its ladder deck, whose
+  S and SB come from kit cells without the logic or the output loop.
+
+  A first search used scratch copies of the linearity deck at typical,
+  -40 C, 1.08 V, ladder extracted, stepped codes 0 to 6 (63 codes where
+  marked) with the replica hold or the VG driver in the bias block:
 
   ================================================================  =======  ==============
   Deck change                                                       VG hold  Steps falling
@@ -890,6 +922,80 @@ Open points
   OTA and mirror. The second would need a VG stage with a large linear
   range (a class-AB follower, for example), which trades the loop's
   bandwidth at 36 pF against its phase margin at 220 pF.
+
+  A second search (review case RS-3) tried drives that move the bits
+  through unrecorded sub-steps, and took the three causes apart. Same deck
+  and point, VG driver in place, ladder extracted, codes 0 to 6 unless
+  marked. "Held" means VG, GC, IOUTL and DUMPL held by ideal sources at
+  their code-0 levels. A keeper is a 0.15/0.13 um NMOS that ties each
+  steering driver's PMOS stack node to its own line while the NOR's input
+  is high, because that node is otherwise held only by leakage.
+
+  ==================================================================  ================
+  Deck change                                                         Falling back
+  ==================================================================  ================
+  bits ramped linearly over each code, 8 sub-steps                    9 over 6 steps
+  the same, 64 sub-steps (a bit's whole flip lies within one          every bit change
+  sub-step, 17 mV at the buffer input)
+  logic alone (buffers and logic, GC held), 64 sub-steps, codes       18
+  0 to 15
+  the same with keepers                                               0
+  logic alone with keepers, 8 sub-steps or whole steps                6 of 10 changes
+  the same without the kit buffers                                    0
+  the same, quarter-code sub-steps, codes 0 to 15                     22
+  whole DAC with keepers, 64 sub-steps                                9 over 6 steps
+  whole DAC with keepers, whole steps, codes 0 to 12, 125 C           12 of 12
+  the same without keepers                                            6 of 12
+  keepers tied to VDD through an NMOS gated by the other line,        12 of 12
+  125 C and -40 C
+  held, keepers, 64 sub-steps                                         9 over 6 steps
+  the same with the ladder left out                                   0
+  held, ladder fed from copies of S and SB (no load on the lines)     9 over 6 steps
+  the same, copies clamped to the rails                               3 over 6 steps
+  held, copies as clean logic levels (tanh, 40/V), no buffers,        0 of 6
+  whole steps
+  clean copies, VG driver and output loop live                        6 of 6
+  clean copies, VG held, output loop live                             5 of 6
+  clean copies, output held, VG driver live                           6 of 6
+  the same, VG held through 1 kohm, 300 ohm, 100 ohm                  6, 1, 0 of 6
+  the same, 100 ohm limited (tanh) to 100 uA, 300 uA, 1 mA            6, 3, 0 of 6
+  clean copies, VG through 100 ohm, output loop live                  4 of 6
+  the same with GB, DUMPL or GC held                                  4, 4, 6 of 6
+  logic bypassed, ideal S and SB ramped with the code, VG through     6 of 6, 0
+  100 ohm, output loop live, 8 or 32 sub-steps
+  the same with the VG driver, 16, 32 or 64 sub-steps                 6, 1, 0
+  keepers, 8 sub-steps, itl2 100 or 300, codes 0 to 12                18, 18
+  held, no buffers, whole steps, itl2 1000                            6 of 6
+  whole steps, nodedamping, codes 0 to 12                             12 of 12
+  keepers, 8 sub-steps, rshunt 1e12, codes 0 to 12                    18
+  IREF lowered 1000 times around each bit change, 16 sub-steps        11 over 6 steps
+  IREF lowered 10 or 1000 times, bits unchanged, 3 codes              0, 3
+  bits changed one at a time, falling first, 125 C, codes 0 to 12     11 of 12
+  ==================================================================  ================
+
+  The three causes hold with sub-steps too, and each one alone still
+  stops Newton at a steering flip:
+
+  - The logic. Its gain puts a bit's whole flip, from D to S and SB, in
+    one sweep step at any sub-step we can afford, so the ladder sees a
+    whole step of its steering gates. The ladder follows a clean step, but
+    not the logic's Newton iterates of S and SB. Keepers cure the logic
+    alone, not the DAC, and they made the 125 C point worse, so they were
+    not kept.
+  - VG. With clean steering and the output held, the sweep needs VG held
+    through 100 ohm or less (300 ohm left 1 step of 6), linear over about
+    1 mA (300 uA left 3 of 6). The driver's 2 uA tail is far from that.
+  - The output loop (OTA, mirror and booster) does not follow a whole
+    flip, but it converges when the steering moves in 1/32 code or finer.
+
+  With ideal S and SB ramped over 64 sub-steps a code, the whole DAC with
+  today's VG driver and output loop converged at every point, at 16 ms a
+  point, or about 1 s a code, three times the budget. The real logic cannot
+  ramp its steering, and the kit's PSP models run through OSDI without
+  voltage limiting (psp103.va has no $limit), so Newton must cross a whole
+  flip. The deck and the circuits are unchanged. A sweep that converges
+  point to point needs a VG stage as above and a steering flip that Newton
+  can cross.
 
 - The booster's code-0 offset (16 to 35 nA) is 0.4 to 0.9 LSB in 8-bit
   terms, where a walk measured from zero at code 0 will count it.

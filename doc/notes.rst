@@ -862,11 +862,29 @@ Open points
 
   The slow corner's own point is also its -40 C, 1.08 V point (228 s), and
   the fast corner's is its 125 C, 1.32 V point (55 s). Where about half of
-  the steps converge (125 C), they are the steps that only raise bit 0. The
+  the steps converge (125 C), they are the steps that only raise bit 0
+  (checked at typical, 125 C, 1.08 V over codes 0 to 8). The
   model bench (``signoff sim signoff/kowl.toml model --corner
   typ_1p20V_27C --samples 0``) falls back at 63 of the 63 steps of its
   whole-DAC sweep (130 s) and at 7 of the 7 steps of its ladder deck, whose
   S and SB come from kit cells without the logic or the output loop.
+
+  Under mismatch (``signoff sim signoff/kowl.toml linearity --corner
+  typ_1p20V_27C --samples 5 -j 3``) samples 1 and 2 stopped at codes 26
+  and 39, where gmin stepping, source stepping and the transient operating
+  point all failed, so the mismatch rows were not measured. The other three
+  samples fell back at 63 of 63 steps, in 145 to 155 s.
+
+  A deck that ramps each changing bit over eight sub-steps a code, through
+  the kit buffers, and writes out the whole codes only, let all five
+  samples run through (mismatch DNL 0.029 to 0.089 LSB, INL at most
+  0.123 LSB). Every recorded current of samples 3 to 5 and of the four
+  at-points at typical stayed within 1e-6 LSB of the step deck, and DNL
+  and gain error within 1e-6 LSB and 1e-5 %. It was not kept, because the
+  nominal typical point then stopped at 31.625, inside the 31 to 32 carry,
+  and every run fell back 78 to 94 times over its 504 points, in 206 to
+  439 s with three runs sharing the machine. Which run stops depends on the
+  path of the fallbacks, not on the drive.
 
   A first search used scratch copies of the linearity deck at typical,
   -40 C, 1.08 V, ladder extracted, stepped codes 0 to 6 (63 codes where

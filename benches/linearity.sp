@@ -1,4 +1,4 @@
-KOWL linearity, 64 codes at DC
+KOWL linearity, 64 codes held in turn
 .include ../circuits/kowl.sp
 .include sg13g2_stdcell.spice
 
@@ -6,21 +6,19 @@ KOWL linearity, 64 codes at DC
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 
-* CODE THROUGH KIT BUFFERS
-Vcode code 0 0
-Bd0 c0 0 v={vdd}*(floor(v(code)/1+0.01)-2*floor(v(code)/2+0.01))
-Bd1 c1 0 v={vdd}*(floor(v(code)/2+0.01)-2*floor(v(code)/4+0.01))
-Bd2 c2 0 v={vdd}*(floor(v(code)/4+0.01)-2*floor(v(code)/8+0.01))
-Bd3 c3 0 v={vdd}*(floor(v(code)/8+0.01)-2*floor(v(code)/16+0.01))
-Bd4 c4 0 v={vdd}*(floor(v(code)/16+0.01)-2*floor(v(code)/32+0.01))
-Bd5 c5 0 v={vdd}*(floor(v(code)/32+0.01)-2*floor(v(code)/64+0.01))
+* CODE STAIRCASE
+* Each code is held 3 us and read at the end of its hold, where it is within 1e-4 LSB of its DC
+* point. A DC sweep falls back to gmin stepping at every code step, because Newton from one code
+* cannot cross the logic's flip of a steering pair. The bits drive the D pins directly: through
+* kit buffers the staircase stopped with a time step too small at a buffer node in most runs.
+.param hold=3u edge=1n
+Vd0 d0 0 pulse(0 {vdd} {1.1*hold} {edge} {edge} {hold-edge} {2*hold})
+Vd1 d1 0 pulse(0 {vdd} {2.1*hold} {edge} {edge} {2*hold-edge} {4*hold})
+Vd2 d2 0 pulse(0 {vdd} {4.1*hold} {edge} {edge} {4*hold-edge} {8*hold})
+Vd3 d3 0 pulse(0 {vdd} {8.1*hold} {edge} {edge} {8*hold-edge} {16*hold})
+Vd4 d4 0 pulse(0 {vdd} {16.1*hold} {edge} {edge} {16*hold-edge} {32*hold})
+Vd5 d5 0 pulse(0 {vdd} {32.1*hold} {edge} {edge} {32*hold-edge} {64*hold})
 Ven cen 0 {vdd}
-Xbuf0 d0 c0 vddd 0 sg13g2_buf_1
-Xbuf1 d1 c1 vddd 0 sg13g2_buf_1
-Xbuf2 d2 c2 vddd 0 sg13g2_buf_1
-Xbuf3 d3 c3 vddd 0 sg13g2_buf_1
-Xbuf4 d4 c4 vddd 0 sg13g2_buf_1
-Xbuf5 d5 c5 vddd 0 sg13g2_buf_1
 Xbufen en cen vddd 0 sg13g2_buf_1
 
 * REFERENCE WITH ITS SOURCE IMPEDANCE
@@ -37,14 +35,28 @@ Xwire iout 0 cparasitic c=100f
 Xdut d0 d1 d2 d3 d4 d5 en iref iout vdd 0 kowl
 
 .control
-* The sweep's first point repeats this operating point from nothing; every later point must
-* converge from the point before without a fallback.
+* The staircase's first point repeats this operating point from nothing; every later time step
+* must converge from the one before without a fallback.
 echo "linearity: operating point at code 0"
 op
 echo "linearity: code sweep"
-dc Vcode 0 63 1
-let iout = i(viout)
-let iref = i(viref)
+tran 100n 192u 0 25n
+linearize
+
+* END OF EACH HOLD
+* Samples fall every 100 ns from 0, so code k ends at sample 30 (k + 1).
+let iout_time = i(viout)
+let iref_time = i(viref)
+let codes = vector(64)
+let iout = codes*0
+let iref = codes*0
+let k = 0
+while k < 64
+  let iout[k] = iout_time[30*(k+1)]
+  let iref[k] = iref_time[30*(k+1)]
+  let k = k + 1
+end
+setscale codes
 wrdata lin.dat iout iref
 .endc
 .end

@@ -10,11 +10,15 @@ sg13_lv devices only.
 
 The ladder core (26 units, 4 dummies and 36 switch devices) is drawn and
 extracted. The bias, OTA, mirror and logic are hand-written transistor
-schematics with junction areas and estimated wire loads. The logic is the
-bit gating of kowl_logic (a NAND and an inverter for each bit, the EN
-inverter, and the steering-ready detector with its release delay), 50
-transistors that every bench simulates together with the analog blocks. No
-synthesized logic exists, so no logic flow applies.
+schematics with junction areas and estimated wire loads. The bias block
+holds a replica of two ladder units at IREF and drives the VG bus through an
+OTA that sources or sinks up to 24 uA, with a 58 pF MOS reservoir on the
+bus. The output mirror's cascode is regulated by a folded-cascode booster.
+The logic is the bit gating of kowl_logic (a NAND for each bit, a NOR driver
+with slow, limited edges for each steering line, the EN inverter, and the
+steering-ready detector with its release delay), 122 transistors that
+every bench simulates together with the analog blocks. No synthesized logic
+exists, so no logic flow applies.
 
 Ports
 -----

@@ -251,3 +251,122 @@ more (DR-9 to DR-13). Each case got the shortest run that shows it.
        at test time.
      - tests/test_rules.py: a tie at 19 and 21 um, and a wide line at its
        spacing and 10 nm under it on Metal1, Metal2 to 5 and TopMetal2.
+
+Review of the signed-off DAC and of the plan's third round
+=========================================================
+
+The signed-off 6-bit DAC was run from a fresh clone as a new user would
+(RS-1 to RS-5), and the plan of the shared upgrades, the drawn blocks and
+the 8-bit mode was read by hand calculation (DR-14 to DR-18). The shared
+upgrades were built on the 6-bit DAC first, where every row already
+stands. Cases that belong to the drawn blocks or to the 8-bit mode say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RS-1
+     - ``make main`` on a fresh clone stopped at once, because the benches
+       simulate the drawn ladder and the main target built the netlists
+       only.
+     - blocks the main job
+     - The main target builds the netlists, the layout and the compiled
+       model before the linearity run.
+     - The Makefile's main target. Run from a fresh clone before and after
+       the upgrades for the main job's time in the README.
+   * - RS-2
+     - ``.ci/run`` stopped at its first pip install on a system Python
+       that refuses them.
+     - blocks CI
+     - ``.ci/run`` installs python3-venv and puts a virtual environment
+       under build/ first on PATH for the tests and the post lines.
+     - The clean-clone CI runs with today's PATH and with /usr/bin first.
+   * - RS-3
+     - Every DC point of the linearity sweep fell back to gmin stepping,
+       about 95 s a sweep.
+     - blocks the 8-bit mode's CI time (DR-18)
+     - See DR-18.
+     - Own row sweep_fallbacks.
+   * - RS-4
+     - The benches' measurements lived in model/.
+     - minor
+     - They moved to measure/, with the post lines, the Makefile and the
+       tests following. model/ keeps the Verilog-A model, its bench, fit
+       and records.
+     - tests/ import from measure/; every post line of
+       signoff/kowl.toml names measure/.
+   * - RS-5
+     - Every code step glitched by 6 to 23 LSB, with a wrong-way move of
+       up to 15 LSB, long enough for a detector to trip.
+     - blocks the detector's use
+     - Each steering line has a NOR gate of its own with slow, limited
+       edges, so a pair passes through S = SB = 0 with both gates held at
+       VG (make before break). The VG driver of DR-15 and its reservoir cut
+       the VG dip from 92 to 134 mV to 4 to 10 mV. The two large steps are
+       met. The one-LSB carries stay above the row, because a pair with
+       both devices on moves the ladder's division, and stay pending with
+       the attempts in the design notes.
+     - Own rows glitch_31_32, glitch_32_31, glitch_63_32 and glitch_63_0
+       (carries bench, at most 2 LSB beyond the step's span at every
+       corner).
+   * - DR-14
+     - A two-unit stack with its drain fixed at 0.45 V fails the locked
+       replica row by 1.5 to 2.7 % at ff and 125 C, and a
+       capacitance-only extraction leaves every DC row at the schematic's
+       value.
+     - blocks a drawn-block row
+     - The replica's drain is held through a copy of MND on VCN, as the
+       ladder's DUMPL is. Each drawn block gets one row of its own that
+       the extraction can move.
+     - Later work: the drawn bias block and its configuration (pending
+       kowl_bias).
+   * - DR-15
+     - With VG held by the replica's gm alone, kowl8's 150 to 220 pF bus
+       would take 5 to 7.6 us to settle.
+     - blocks kowl8 settling
+     - The bias block drives VG with a current-mirror OTA that senses the
+       replica's current error across a 56 kohm resistor from the IREF pin
+       to VG and sources or sinks up to 24 uA. The bus is the loop's
+       dominant pole, and a 58 pF MOS reservoir on VG sets the margin with
+       the bus as drawn. With 184 pF added the loop crosses at 171 kHz or
+       more, a time constant below 1 us. A follower was not used, because
+       its input would need about 1.2 V at slow.
+     - Own rows vg_phase_margin and vg_phase_margin_220p (at least 55 deg
+       at every corner, today's bus and 184 pF more), and the enable and
+       ramp rows for its start-up.
+   * - DR-16
+     - A two-unit unary cell does not equal a section of the M-2M ladder.
+     - blocks kowl8 dnl
+     - Each unary cell is a full copy of the section, all pairs switched
+       together, with the unit sized for the difference of two sections.
+     - Later work: the 8-bit mode (pending kowl8).
+   * - DR-17
+     - kowl's compliance, 0.092 LSB at the row's corner and up to 0.52
+       LSB at fast, is 0.37 to 2.1 LSB in 8-bit terms.
+     - blocks a kowl8 compliance row
+     - Moutc is a regulated cascode. A folded-cascode booster with NMOS
+       inputs holds Mout's drain at Min's and adds about 40 dB of loop
+       gain to the output resistance, compensated at code 0 and code 63.
+       Its own row booster_phase_margin comes with it.
+     - Own row compliance_range (at most 0.25 LSB at every corner); the
+       compliance bench prints the figure in 8-bit LSB too.
+   * - DR-18
+     - At 1.5 s a DC point, kowl8's mismatch run alone would take 24 min
+       of CI.
+     - blocks the CI time
+     - A DC sweep could not be made to converge from one code to the next.
+       The logic's flip of a steering pair, VG's hold and the output loop
+       each stop Newton there, and the kit's PSP models carry no voltage
+       limiting (search in the design notes). The linearity bench and the
+       model bench's whole-DAC deck therefore hold each code for 3 us in a
+       transient staircase and read the end of each hold, which agrees
+       with converged DC points within 1e-4 LSB. A run takes about 79 s of CPU, 1.2 s a code, still over the
+       budget; the 8-bit mode times its own first cut (later work).
+     - Own row sweep_fallbacks (0 at every corner), and the main job's
+       time before and after in the README. kowl8's first cut is timed
+       with the 8-bit mode (later work).

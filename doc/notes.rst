@@ -958,6 +958,34 @@ Design failures
     pin now drifts by 0.05 mV at slow and 1.9 mV at typical over the
     check's span.
 
+28. Every point of the DC linearity sweep fell back to gmin stepping, and
+    some sweeps lost their operating point altogether (review case RS-3,
+    failures 18, 21 and 26). Cause: Newton, started from one code, cannot
+    cross the next code's flip of a steering pair. The logic's iterates of
+    S and SB, VG's hold and the output loop each stop it there, and the
+    kit's PSP models carry no voltage limiting (the search is recorded
+    under Open points). No drive, sub-step or option that leaves the
+    circuit alone made the DC sweep converge. Fix: the linearity bench and
+    the model bench's whole-DAC deck hold each code for 3 us in a transient
+    staircase and read IOUT and IREF at the end of each hold. At typical,
+    1.08 V, 27 C every code agrees with the converged DC sweep within
+    3e-5 LSB after 2.7 us of hold, and the worst DNL within 1e-5 LSB (a
+    4 us hold agreed within 1e-5 LSB at every code). Through the kit
+    buffers the staircase stopped with a time step too small at a buffer
+    node: at 1 ns edges in 3 of 12 at-point runs with a 100 ns step and in
+    1 of 30 mismatch samples with 25 ns, and at 50 ns edges in 6 of the 12
+    at-point runs and 26 of the 30 mismatch samples. The bits therefore
+    drive the D pins directly, with 1 ns edges and a 25 ns step, and the
+    buffer stays on EN only. ``signoff sim signoff/kowl.toml linearity -j
+    8`` (three corners, every at-point, 30 mismatch samples at typical,
+    ladder extracted) then ran all 45 runs with no fallback: dnl 0.026 to
+    0.097 LSB, gain_error 0.43 to 1.00 %, dnl_mismatch 0.173 LSB and
+    inl_mismatch 0.183 LSB. It took 7 min 56 s on 8 cores, 79 s of CPU a
+    run or 1.2 s a code, against the DC sweep's 55 to 228 s a run (table
+    under Open points). That is still over the 0.35 s a point of design
+    review DR-18, third round, and the 256-code mode will need a shorter
+    hold or fewer samples.
+
 Open points
 -----------
 
@@ -967,8 +995,10 @@ Open points
   the steering pairs (failure 14), so glitch_32_31 and glitch_31_32 stay
   pending.
 
-- Every point of the linearity sweep still falls back to gmin stepping, so
-  sweep_fallbacks stays pending. Figures of today's deck (``signoff sim
+- A DC sweep of the codes still falls back to gmin stepping at every
+  point, which is why the benches now hold the codes in a staircase
+  (failure 28). The rest of this entry is the record of the search, made
+  on the DC deck. Figures of that deck (``signoff sim
   signoff/kowl.toml linearity --corner C --samples 0 -j 1``, ladder
   extracted, every at-point of the row). Time is the wall time of one
   ngspice run of 64 codes on the shared machine, 0.9 to 3.6 s a point
@@ -1149,10 +1179,9 @@ Open points
 
   The current-mirror driver, which sources or sinks 24 uA, did not remove
   the fallback: the typical run still falls back at 63 points, although
-  four of the twelve sweeps now fall back at 31 or 32. Three sweeps lose
-  their operating point with it (failure 26), so the dnl row is measured
-  at only nine of its twelve points and gain_error not at slow until the
-  sweep converges point to point.
+  four of the twelve sweeps now fall back at 31 or 32. Three sweeps lost
+  their operating point with it (failure 26). The staircase runs all
+  twelve.
 
 
 - The heavy bus's crossing (DR-15) was shown with the ideal 184 pF of the
@@ -1186,10 +1215,3 @@ Open points
   its operating point, so it was not kept. The mismatch rows of the
   linearity bench need a sweep that converges point to point (review case
   RS-3) before they can rely on this mirror.
-- In one of the 30 mismatch samples (sample 21) the DC sweep reached code
-  40 only through ngspice's transient fallback, and signoff notes it. The
-  same sample was run again outside signoff with the code bits ramped over
-  quarter-code steps, where no point needs the fallback: every code agrees
-  with the signoff run within 0.01 nA (6e-5 LSB). Raising itl2 to 400 also
-  removes the fallback but makes each linearity run four times slower
-  (221 s against 59 s), so the bench keeps the default.

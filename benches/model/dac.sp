@@ -1,4 +1,4 @@
-KOWL model comparison, whole DAC over the 64 codes at DC
+KOWL model comparison, whole DAC over the 64 codes held in turn
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $STDCELLS
@@ -12,21 +12,16 @@ Xdut d0 d1 d2 d3 d4 d5 en iref iout vdd 0 kowl
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 
-* CODE THROUGH KIT BUFFERS
-Vcode code 0 0
-Bd0 c0 0 v={vdd}*(floor(v(code)/1+0.01)-2*floor(v(code)/2+0.01))
-Bd1 c1 0 v={vdd}*(floor(v(code)/2+0.01)-2*floor(v(code)/4+0.01))
-Bd2 c2 0 v={vdd}*(floor(v(code)/4+0.01)-2*floor(v(code)/8+0.01))
-Bd3 c3 0 v={vdd}*(floor(v(code)/8+0.01)-2*floor(v(code)/16+0.01))
-Bd4 c4 0 v={vdd}*(floor(v(code)/16+0.01)-2*floor(v(code)/32+0.01))
-Bd5 c5 0 v={vdd}*(floor(v(code)/32+0.01)-2*floor(v(code)/64+0.01))
+* CODE STAIRCASE
+* 3 us a code, read at the end of each hold, with the bits on the D pins as in the linearity bench.
+.param hold=3u edge=1n
+Vd0 d0 0 pulse(0 {vdd} {1.1*hold} {edge} {edge} {hold-edge} {2*hold})
+Vd1 d1 0 pulse(0 {vdd} {2.1*hold} {edge} {edge} {2*hold-edge} {4*hold})
+Vd2 d2 0 pulse(0 {vdd} {4.1*hold} {edge} {edge} {4*hold-edge} {8*hold})
+Vd3 d3 0 pulse(0 {vdd} {8.1*hold} {edge} {edge} {8*hold-edge} {16*hold})
+Vd4 d4 0 pulse(0 {vdd} {16.1*hold} {edge} {edge} {16*hold-edge} {32*hold})
+Vd5 d5 0 pulse(0 {vdd} {32.1*hold} {edge} {edge} {32*hold-edge} {64*hold})
 Ven cen 0 {vdd}
-Xbuf0 d0 c0 vddd 0 sg13g2_buf_1
-Xbuf1 d1 c1 vddd 0 sg13g2_buf_1
-Xbuf2 d2 c2 vddd 0 sg13g2_buf_1
-Xbuf3 d3 c3 vddd 0 sg13g2_buf_1
-Xbuf4 d4 c4 vddd 0 sg13g2_buf_1
-Xbuf5 d5 c5 vddd 0 sg13g2_buf_1
 Xbufen en cen vddd 0 sg13g2_buf_1
 
 * REFERENCE WITH ITS SOURCE IMPEDANCE
@@ -41,9 +36,20 @@ Xdet load load 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 Xwire iout 0 cparasitic c=100f
 
 .control
-dc Vcode 0 63 1
-let iout = i(viout)
-let iref = i(viref)
+tran 100n 192u 0 25n
+linearize
+let iout_time = i(viout)
+let iref_time = i(viref)
+let codes = vector(64)
+let iout = codes*0
+let iref = codes*0
+let k = 0
+while k < 64
+  let iout[k] = iout_time[30*(k+1)]
+  let iref[k] = iref_time[30*(k+1)]
+  let k = k + 1
+end
+setscale codes
 wrdata dac.dat iout iref
 .endc
 .end

@@ -8,12 +8,12 @@ from 1.08 to 1.32 V over -40 to 125 C and uses sg13_lv devices only. The units
 are sized by the UICM mismatch equation, fitted to the kit's own Monte Carlo.
 
 ```
-            VDD ──┬──────────────────────┬──────────────────┐
-                  │                      │                  │
-                 MPD (diode)       Min ──┴── Mout    cascoded PMOS mirror
-                  │                      │ MI          │
- IREF ─► bias ─ VG, LIFT           MND  MNC ◄── GC ──┐  └──► IOUT ─► detector input
-          │                         │    │           │
+            VDD ──┬──────────────────────┬──────────────────────┐
+                  │                      │                      │
+                 MPD (diode)       Min ──┴── Mout         cascoded PMOS mirror,
+                  │                      │ MI    Moutc ◄── booster (regulated cascode)
+ IREF ─► bias ─ VG, LIFT           MND  MNC ◄── GC ──┐      └──► IOUT ─► detector input
+   replica, VG driver (OTA)         │    │           │
           │       D[5:0], EN ─► logic    │          OTA (folded cascode,
           │                  │ S, SB     │           │   PMOS input)
           └──────────────► ladder ── IOUTL ──────────┤ −
@@ -22,9 +22,13 @@ are sized by the UICM mismatch equation, fitted to the kit's own Monte Carlo.
 
 The OTA holds IOUTL at DUMPL through MNC, so both ladder outputs sit at one
 potential and the division holds at every code. DUMPL sinks through MND into
-MPD, and MI is mirrored to IOUT. The bias block makes VG from a cascoded
-replica of two ladder units fed by IREF, and the cascode and OTA biases from
-VG. EN low parks every steering pair on DUMPL and turns the bias, OTA and
+MPD, and MI is mirrored to IOUT. The bias block holds a cascoded replica of two
+ladder units at IREF: an OTA senses the current that the replica does not
+take, across a resistor from the IREF pin to VG, and drives the VG bus with
+up to 24 uA, so the bus recovers quickly after the steering gates take their
+charge. The cascode and OTA biases come from VG. A booster holds the output
+pair's drain at the input pair's, which multiplies the output resistance by
+its loop gain. EN low parks every steering pair on DUMPL and turns the bias, OTA and
 mirror off.
 
 ## Results

@@ -1193,8 +1193,6 @@ Open points
 - Xcvg is a 500/10 um NMOS gate, about 40 % of the drawn ladder (11700 um2).
   A MIM capacitor of the same value (about 39000 um2) gave the same margin
   but needs room above other circuits, and did not help the sweep.
-- The datasheet still gives the 2 uA driver's figures (VG dip, glitch,
-  supply current, power-down IDD).
 - The locked replica_error row of kowl_bias has no configuration yet. The
   scratch deck that stands in for it is described under VG driver.
 - The booster's code-0 offset (16 to 35 nA) is 0.4 to 0.9 LSB in 8-bit
@@ -1212,6 +1210,5 @@ Open points
   1/2 um, loop gain 33 dB, compliance_range 0.0055, 0.0042 and 0.0173 LSB,
   booster margin 81.6 deg or more) let sample 2 and the crossing of
   failure 21 converge, but then fast_1p32V_125C at -40 C and 1.32 V lost
-  its operating point, so it was not kept. The mismatch rows of the
-  linearity bench need a sweep that converges point to point (review case
-  RS-3) before they can rely on this mirror.
+  its operating point, so it was not kept. The staircase of failure 28
+  runs all 30 samples with this mirror.

@@ -44,30 +44,44 @@ with its corner and the run that made it.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| DNL, every code, -40 and 125 C, 1.08 and 1.32 V | 0.5 LSB | 0.102 LSB | fast, 125 C, 1.32 V |
-| DNL, worst of 30 mismatch samples | 0.5 LSB (stretch 0.25) | 0.242 LSB | typical |
-| INL, worst of 30 mismatch samples | 0.75 LSB | 0.196 LSB | typical |
-| Full-scale gain error against 63/64 of IREF | 3 % | 1.12 % | fast |
-| Full-scale change, 1.08 to 1.32 V | 1 LSB | 0.078 LSB | fast |
-| Compliance at code 63, 0.3 V to VDD - 0.3 V | 0.25 LSB | 0.092 LSB | slow, 1.08 V, -40 C |
-| Supply current, IREF excluded | 70 uA | 32.9 uA | typical, code 63 |
-| Settling, code 0 to 63, to 0.5 LSB | 5 us | 0.96 us | fast |
-| Settling of the carries 63-32, 32-31, 31-32 (own rows) | 5 us | 0.92 us | fast |
-| Enable and supply-ramp overshoot (own rows) | 10 % | 0.76 % | slow |
-| Enable and supply-ramp settling (own rows) | 5 us | 2.67 us | slow |
-| Phase margin of the output loop | 55 deg min | 76.5 deg | fast |
-| Code walk with enable, typical | 0.5 LSB | 0.055 LSB | typical |
-| Code walk with enable, every corner | 0.75 LSB | 0.097 LSB | fast |
-| IOUTL to DUMPL | 5 mV | 0.14 mV | fast |
+| DNL, every code, -40 and 125 C, 1.08 and 1.32 V | 0.5 LSB | 0.097 LSB | fast, 125 C, 1.32 V |
+| DNL, worst of 30 mismatch samples | 0.5 LSB (stretch 0.25) | 0.173 LSB | typical |
+| INL, worst of 30 mismatch samples | 0.75 LSB | 0.183 LSB | typical |
+| Full-scale gain error against 63/64 of IREF | 3 % | 1.00 % | slow |
+| Full-scale change, 1.08 to 1.32 V | 1 LSB | 0.100 LSB | fast |
+| Compliance at code 63, 0.3 V to VDD - 0.3 V | 0.25 LSB | 0.0020 LSB | slow, 1.08 V, -40 C |
+| The same at every corner (own row) | 0.25 LSB | 0.0098 LSB (0.039 LSB of 8 bits) | fast |
+| Supply current, IREF excluded | 70 uA | 54.3 uA | typical, code 63 |
+| Settling, code 0 to 63, to 0.5 LSB | 5 us | 0.95 us | slow |
+| Settling of the carries 63-32, 32-31, 31-32 (own rows) | 5 us | 0.81 us | slow |
+| Glitch beyond the step, 63 to 32 and 63 to 0 (own rows) | 2 LSB | 0.96 LSB | fast |
+| Glitch beyond the step, 32 to 31 (own row, not met) | 2 LSB | 6.37 LSB | fast |
+| Glitch beyond the step, 31 to 32 (own row, not met) | 2 LSB | 10.2 LSB | slow |
+| Enable and supply-ramp overshoot (own rows) | 10 % | 3.77 % | fast |
+| Enable and supply-ramp settling (own rows) | 5 us | 4.08 us | slow |
+| Phase margin of the output loop | 55 deg min | 76.3 deg | fast |
+| Phase margin of the VG driver, bus as drawn and 184 pF added (own rows) | 55 deg min | 59.2 deg, 79.2 deg | slow |
+| Phase margin of the output booster (own row) | 55 deg min | 73.9 deg | typical |
+| Fallbacks of the linearity staircase past its first point (own row) | 0 | 0 | every point |
+| Code walk with enable, typical | 0.5 LSB | 0.181 LSB | typical |
+| Code walk with enable, every corner | 0.75 LSB | 0.224 LSB | slow |
+| IOUTL to DUMPL | 5 mV | 0.15 mV | fast |
 | Ladder alone, extracted, every code (kowl_ladder.toml) | 0.5 LSB | 0.188 LSB | slow |
-| Model DNL against the transistors | 0.1 LSB | 0.031 LSB | fast, code 1 |
-| Model DNL, own row | 0.5 LSB | 0.105 LSB | fast |
-| Model against the transistors, 5 mismatch samples (own row) | 0.1 LSB | 0.050 LSB | typical |
+| Model DNL against the transistors | 0.1 LSB | 0.014 LSB | fast |
+| Model DNL, own row | 0.5 LSB | 0.101 LSB | fast |
+| Model against the transistors, 5 mismatch samples (own row) | 0.1 LSB | 0.041 LSB | typical |
+
+kowl.toml ends SIGNOFF OPEN: every row is met except the two one-LSB glitch
+rows, which stay on signoff/pending with their best figures. At those
+carries both devices of a steering pair conduct for a moment, which moves
+the ladder's division; eight timings of the steering edges were tried
+(doc/notes.rst, design failure 14), and the cure needs a change in the
+ladder's switches. Each code step moves VG by 4 to 10 mV.
 
 The drawn ladder is 272.3 by 42.9 um (11,680 um2), DRC clean and LVS matched;
 its picture is doc/plots/ladder_layout.png. A 10 ns supply step between 1.32
-and 1.08 V moves IOUT by at most 6.6 LSB, recovered within 0.2 us (droop
-bench). Each code step dips VG by up to 134 mV (carries bench). doc/notes.rst
+and 1.08 V moves IOUT by at most 6.0 LSB, recovered within 0.08 us (droop
+bench, run apart from CI). doc/notes.rst
 records the layout, the mismatch comparison, the crossings run and each
 design failure; doc/design_review.rst keeps the review cases and their runs.
 The Verilog-A model (model/kowl.va) is fitted at each corner from block runs
@@ -86,12 +100,20 @@ make main    # linearity bench at typical: prints dnl_lsb, inl_lsb and gain_erro
 
 `make test` checks that the generated netlists match their generators, runs
 the Python tests, and runs `signoff run` on every configuration in signoff/.
-A clean-clone `.ci/run` with an empty HOME took 20 min on 8 cores (signoff
-on kowl.toml 19 min of it, 12 min for the rows and 7 min for the four planted
-faults; kowl_ladder.toml under a minute). Both configurations ended SIGNOFF
-PASS with signoff/pending empty, and all five planted faults (OTA inputs,
-logic outputs and the bit-4 unit twice in kowl.toml, the steering drain in
-kowl_ladder.toml) were caught.
+`.ci/run` installs python3-venv and puts a virtual environment under build/
+first on PATH for the tests and the benches' post steps, so it runs with the
+machine's plain PATH too. A clean-clone `.ci/run` with an empty HOME took
+20 min 23 s on 8 cores (signoff on kowl.toml 12 min 15 s for the rows and
+7 min 10 s for the four planted faults; kowl_ladder.toml under a minute).
+kowl.toml ended SIGNOFF OPEN with only the two glitch rows open, and
+kowl_ladder.toml SIGNOFF PASS; all five planted faults were caught.
+
+`make main` builds the netlists, the layout and the model and runs the
+linearity bench at typical, 27 C (two supply points side by side). On an
+idle machine it took 106.5 s at the signed-off design, whose DC sweep fell
+back to gmin stepping at every code, and 91.1 s now, where each code is held
+3 us in a transient staircase and no time step needs a fallback (both timed
+with `/usr/bin/time make main` after a first build, 8 cores).
 
 Design runs that CI does not make are Makefile targets too: `make
 ladder-sweep` (the ladder alone over length and inversion level), `make

@@ -365,7 +365,7 @@ stands. Cases that belong to the drawn blocks or to the 8-bit mode say so.
        limiting (search in the design notes). The linearity bench and the
        model bench's whole-DAC deck therefore hold each code for 3 us in a
        transient staircase and read the end of each hold, which agrees
-       with converged DC points within 1e-4 LSB. A run takes about 79 s of CPU, 1.2 s a code, still over the
+       with a converged DC sweep within 2e-6 LSB at typical. A run takes about 79 s of CPU, 1.2 s a code, still over the
        budget; the 8-bit mode times its own first cut (later work).
      - Own row sweep_fallbacks (0 at every corner), and the main job's
        time before and after in the README. kowl8's first cut is timed

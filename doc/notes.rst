@@ -968,9 +968,10 @@ Design failures
     circuit alone made the DC sweep converge. Fix: the linearity bench and
     the model bench's whole-DAC deck hold each code for 3 us in a transient
     staircase and read IOUT and IREF at the end of each hold. At typical,
-    1.08 V, 27 C every code agrees with the converged DC sweep within
-    3e-5 LSB after 2.7 us of hold, and the worst DNL within 1e-5 LSB (a
-    4 us hold agreed within 1e-5 LSB at every code). Through the kit
+    1.08 V, 27 C the final deck (``make main``) agrees with the converged
+    DC sweep within 2e-6 LSB at every code, and its worst DNL within
+    2e-6 LSB. The same sweep at 1.32 V lost its DC operating point at code
+    21, so it has no DC reference. Through the kit
     buffers the staircase stopped with a time step too small at a buffer
     node: at 1 ns edges in 3 of 12 at-point runs with a 100 ns step and in
     1 of 30 mismatch samples with 25 ns, and at 50 ns edges in 6 of the 12

@@ -184,9 +184,11 @@ release delay has run out. The VG driver's OTA then restores the bus and
 IOUT rises with a peak of at most 0.91 % of full scale after EN and 3.77 %
 after a 1 us supply ramp (fast), and settles within 2.2 to 4.1 us (rows
 above). While VDD is off, a device on the IREF pin holds VCN at VSS, so the
-pin stays put before the supply comes up. The enable rows were also run
-under mismatch for the signed-off design (8 to 16 samples at each corner,
-peaks below 1.2 %), but not for this driver.
+pin stays put before the supply comes up. Under mismatch (``signoff sim
+signoff/kowl.toml enable --corner C --samples 8``, ladder extracted) the
+peaks stay within 1.05 % after EN and 4.52 % after the ramp at fast, and
+0.004 % at slow, and every sample settles within 4.2 us. Typical was not
+run with samples.
 
 Compliance over the corners
 ---------------------------

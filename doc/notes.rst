@@ -987,6 +987,17 @@ Design failures
     review DR-18, third round, and the 256-code mode will need a shorter
     hold or fewer samples.
 
+29. A clean-clone CI run failed the planted fault bit4_series_wide, whose
+    build stopped in the layout script (FileNotFoundError on
+    bondpad_code_pre.py in the temporary directory). Cause: the kit's
+    PCell library writes its preprocessed PCell code under fixed names in
+    the temporary directory and deletes it after import, and signoff builds
+    the two bit-4 faults at once, so one build deleted the other's file.
+    The first CI run of the same design passed by chance. Fix: the layout
+    script imports the kit library with a private temporary directory. Two
+    layout builds started together then both ran through, with the same
+    geometry as before.
+
 Open points
 -----------
 

@@ -6,6 +6,7 @@ import math
 import os
 import pathlib
 import sys
+import tempfile
 
 import gdstk
 
@@ -93,7 +94,15 @@ class Kit:
     def __init__(self):
         sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
         import pya
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # The kit writes and then deletes its preprocessed PCell code under the temporary directory,
+        # always under the same names, so two builds at once (the planted faults) race on one file.
+        with tempfile.TemporaryDirectory(prefix="kowl_pcells_") as private:
+            tempfile.tempdir = private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+            finally:
+                tempfile.tempdir = None
         self.pya = pya
         self.layout = pya.Layout()
         self.layout.dbu = 0.001

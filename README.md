@@ -102,11 +102,14 @@ make main    # linearity bench at typical: prints dnl_lsb, inl_lsb and gain_erro
 the Python tests, and runs `signoff run` on every configuration in signoff/.
 `.ci/run` installs python3-venv and puts a virtual environment under build/
 first on PATH for the tests and the benches' post steps, so it runs with the
-machine's plain PATH too. A clean-clone `.ci/run` with an empty HOME took
-20 min 23 s on 8 cores (signoff on kowl.toml 12 min 15 s for the rows and
-7 min 10 s for the four planted faults; kowl_ladder.toml under a minute).
-kowl.toml ended SIGNOFF OPEN with only the two glitch rows open, and
-kowl_ladder.toml SIGNOFF PASS; all five planted faults were caught.
+machine's plain PATH too. A clean-clone `.ci/run` with an empty HOME and
+/usr/bin first on PATH took 18 min 5 s on 8 cores (signoff on kowl.toml
+9 min 57 s for the rows and 7 min 17 s for the four planted faults;
+kowl_ladder.toml under a minute). kowl.toml ended SIGNOFF OPEN with only the
+two glitch rows open, and kowl_ladder.toml SIGNOFF PASS. All five planted
+faults were caught. An earlier clean-clone run of the same circuits with
+the session's PATH took 20 min 23 s and gave the same figures, which are
+the ones quoted here and in the datasheet.
 
 `make main` builds the netlists, the layout and the model and runs the
 linearity bench at typical, 27 C (two supply points side by side). On an

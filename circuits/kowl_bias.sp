@@ -77,8 +77,9 @@ Xsnk VXR VBN VSS VSS sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd
 Xcnp VCN VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA into MNR
 Xmnr VCN VCN VXR VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ MND at 1.2 times its density
 Xcnq VCN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ turns MND off when off
-* With VDD at 0 nothing else holds VCN, so the pin followed it down for tens of us. Xunp takes its
-* gate drive from the pin, which IREF keeps up, and Xcnu then holds VCN at VSS until VDD rises.
+* With VDD at 0 nothing else holds VCN, so the pin followed it down for tens of us. Xunp's source and
+* n-well are the pin, which IREF keeps up, so it conducts while its gate (VDD) is low, and Xcnu then
+* holds VCN at VSS until VDD rises and Xunn pulls Xcnu's gate down.
 Xunp unpowered VDD IREF IREF sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xunn unpowered VDD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xcnu VCN unpowered VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

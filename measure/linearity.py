@@ -13,6 +13,10 @@ CODES = 64
 OP_MARK = "linearity: operating point at code 0"
 SWEEP_MARK = "linearity: code sweep"
 FALLBACK = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping|Transient op started")
+# Gmin stepping is the usual way into this circuit's first point and is not counted there
+FIRST_FALLBACK = re.compile(r"Starting (\S+ )?source stepping|Transient op started")
+# ngspice prints this table once the transient's own initial point has converged
+INITIAL_SOLUTION = "Initial Transient Solution"
 
 
 def curves(iout):
@@ -56,12 +60,8 @@ def read_sweep(path):
     return values[:, 0], values[:, 1]
 
 
-def fallbacks(path):
-    """Fallbacks that the sweep started beyond those of its first point.
-
-    The sweep's first point starts from nothing, as the separate operating point before it does, so
-    it may take the same fallbacks. Every other point must converge from the one before.
-    """
+def marked(path):
+    """Lines of the log, and the line numbers of the operating-point and sweep marks."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -70,16 +70,39 @@ def fallbacks(path):
     marks = [number for number, line in enumerate(lines) if line.strip() in (OP_MARK, SWEEP_MARK)]
     if [lines[number].strip() for number in marks] != [OP_MARK, SWEEP_MARK]:
         raise wrdata.InputError(f"{path}: expected the marks '{OP_MARK}' and '{SWEEP_MARK}' once each, in order")
-    start, sweep = marks
+    return lines, marks
+
+
+def fallbacks(path):
+    """Fallbacks that the sweep started beyond those of its first point.
+
+    The sweep's first point starts from nothing, as the separate operating point before it does, so
+    it may take the same fallbacks. Every other point must converge from the one before.
+    """
+    lines, (start, sweep) = marked(path)
     first = sum(bool(FALLBACK.search(line)) for line in lines[start:sweep])
     later = sum(bool(FALLBACK.search(line)) for line in lines[sweep:])
     return max(later - first, 0)
+
+
+def first_point_fallbacks(path):
+    """Source stepping and transient operating points taken to reach the first point.
+
+    Both the separate operating point and the transient's own initial point count, since each
+    starts from nothing. A well-defined start needs at most gmin stepping.
+    """
+    lines, (start, sweep) = marked(path)
+    initial = next((number for number in range(sweep, len(lines)) if INITIAL_SOLUTION in lines[number]), None)
+    if initial is None:
+        raise wrdata.InputError(f"{path}: no '{INITIAL_SOLUTION}' after the sweep mark")
+    return sum(bool(FIRST_FALLBACK.search(line)) for line in lines[start:initial])
 
 
 def measure(path, log=None):
     results, notes = figures(*read_sweep(path))
     if log is not None:
         results["fallbacks"] = fallbacks(log)
+        results["first_point_fallbacks"] = first_point_fallbacks(log)
     return results, notes
 
 
@@ -89,7 +112,8 @@ def main():
         "IOUT at code 63 (offset included) against 63/64 of the IREF pin current at that code."
     )
     parser.add_argument("path", help="output of 'wrdata FILE iout iref' over the codes 0 to 63, currents in A")
-    parser.add_argument("--log", help="ngspice log of the run; prints the fallbacks of the sweep past its first point")
+    parser.add_argument("--log", help="ngspice log of the run; prints the fallbacks of the sweep past its first point, "
+                        "and the source stepping and transient operating points of the first point")
     arguments = parser.parse_args()
     wrdata.run(lambda: measure(arguments.path, arguments.log))
 

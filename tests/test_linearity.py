@@ -141,7 +141,8 @@ def test_garbled_file_fails(tmp_path, damage):
 # FALLBACK COUNT
 def log(path, before, after, marks=(linearity.OP_MARK, linearity.SWEEP_MARK)):
     gmin = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
-    lines = ["Circuit: * KOWL linearity", marks[0]] + gmin * before + [marks[1]] + gmin * after
+    lines = (["Circuit: * KOWL linearity", marks[0]] + gmin * before + [marks[1]] + gmin * min(after, 1)
+             + [linearity.INITIAL_SOLUTION] + gmin * max(after - 1, 0))
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -174,6 +175,53 @@ def test_missing_log_fails(tmp_path):
         linearity.fallbacks(tmp_path / "absent.log")
 
 
+# FIRST POINT
+SOURCE = ["Note: Starting source stepping", "Note: Source stepping completed"]
+TRANSIENT = ["Note: Transient op started", "Note: Transient op finished successfully"]
+
+
+def first_log(path, operating_point, initial, sweep=()):
+    lines = ([linearity.OP_MARK] + list(operating_point) + [linearity.SWEEP_MARK] + list(initial)
+             + [linearity.INITIAL_SOLUTION, "Node  Voltage"] + list(sweep))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_first_point_counts_source_and_transient(tmp_path):
+    gmin = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+            "Note: Starting true gmin stepping", "Warning: True gmin stepping failed"]
+    initial = gmin + ["Note: Starting source stepping", "Warning: source stepping failed"] + TRANSIENT
+    path = first_log(tmp_path / "run.log", gmin + SOURCE, initial, sweep=SOURCE + TRANSIENT)
+    assert linearity.first_point_fallbacks(path) == 3
+
+
+def test_gmin_stepping_alone_is_no_first_point_fallback(tmp_path):
+    gmin = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+    assert linearity.first_point_fallbacks(first_log(tmp_path / "run.log", gmin, gmin)) == 0
+
+
+def test_source_stepping_counts_in_both_figures(tmp_path):
+    path = first_log(tmp_path / "run.log", [], [], sweep=SOURCE)
+    assert linearity.first_point_fallbacks(path) == 0
+    assert linearity.fallbacks(path) == 1
+    path = first_log(tmp_path / "run.log", SOURCE, SOURCE, sweep=SOURCE)
+    assert linearity.first_point_fallbacks(path) == 2
+    assert linearity.fallbacks(path) == 1
+
+
+@pytest.mark.parametrize("lines", [
+    [linearity.SWEEP_MARK, linearity.INITIAL_SOLUTION],
+    [linearity.OP_MARK, linearity.INITIAL_SOLUTION],
+    [linearity.OP_MARK, linearity.SWEEP_MARK] + SOURCE,
+    [linearity.OP_MARK, linearity.INITIAL_SOLUTION, linearity.SWEEP_MARK],
+], ids=["no operating point mark", "no sweep mark", "no initial solution", "initial solution before the sweep"])
+def test_first_point_needs_its_marks(tmp_path, lines):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(wrdata.InputError):
+        linearity.first_point_fallbacks(path)
+
+
 # COMMAND LINE
 def run(*arguments):
     return subprocess.run([sys.executable, str(ROOT / "measure" / "linearity.py"), *map(str, arguments)],
@@ -193,6 +241,7 @@ def test_command_prints_fallbacks_with_a_log(tmp_path):
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert figures["fallbacks"] == "2"
+    assert figures["first_point_fallbacks"] == "0"
 
 
 def test_command_fails_on_missing_file(tmp_path):

@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 # The kit's PCells need klayout's Python.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists check-netlists layout rules model main test pytest signoff ladder-sweep crossings mismatch-compare model-mismatch model-sine plots lock clean
+.PHONY: all netlists check-netlists layout rules model main test pytest signoff ladder-sweep crossings mismatch-compare model-mismatch model-sine staircase-check plots lock clean
 
 all: netlists
 
@@ -85,6 +85,20 @@ ladder-sweep:
 # Block and loop benches at the crossings of the ranges; table in build/crossings/table.txt.
 crossings: netlists
 	$(PYTHON) benches/crossings.py --jobs $(JOBS)
+
+# Staircase against each code's own operating point, within 1e-3 LSB at every code (design review DR-22).
+STAIRCASE_CHECK := build/staircase_check
+STAIRCASE_COMMA := ,
+STAIRCASE_CORNERS := typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_125C
+
+staircase-check: netlists layout model
+	signoff sim benches/blocks/linearity_dc.toml staircase linearity_dc --samples 0 -j $(JOBS) \
+	  --corner $(STAIRCASE_CORNERS) --out $(STAIRCASE_CHECK)
+	@status=0; for corner in $(subst $(STAIRCASE_COMMA), ,$(STAIRCASE_CORNERS)); do \
+	  $(PYTHON) design/staircase_check.py --label $$corner \
+	    $(STAIRCASE_CHECK)/spec/staircase/$$corner/lin.dat $(STAIRCASE_CHECK)/spec/linearity_dc/$$corner/lin.dat \
+	    --dc-log $(STAIRCASE_CHECK)/spec/linearity_dc/$$corner/run.log || status=1; \
+	done; exit $$status
 
 mismatch-compare:
 	$(PYTHON) design/mc_compare.py build/signoff/kowl/spec/linearity

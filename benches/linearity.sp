@@ -7,17 +7,20 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 
 * CODE STAIRCASE
-* Each code is held 3 us and read at the end of its hold, where it is within 1e-4 LSB of its DC
-* point. A DC sweep falls back to gmin stepping at every code step, because Newton from one code
-* cannot cross the logic's flip of a steering pair. The bits drive the D pins directly: through
-* kit buffers the staircase stopped with a time step too small at a buffer node in most runs.
-.param hold=3u edge=1n
-Vd0 d0 0 pulse(0 {vdd} {1.1*hold} {edge} {edge} {hold-edge} {2*hold})
-Vd1 d1 0 pulse(0 {vdd} {2.1*hold} {edge} {edge} {2*hold-edge} {4*hold})
-Vd2 d2 0 pulse(0 {vdd} {4.1*hold} {edge} {edge} {4*hold-edge} {8*hold})
-Vd3 d3 0 pulse(0 {vdd} {8.1*hold} {edge} {edge} {8*hold-edge} {16*hold})
-Vd4 d4 0 pulse(0 {vdd} {16.1*hold} {edge} {edge} {16*hold-edge} {32*hold})
-Vd5 d5 0 pulse(0 {vdd} {32.1*hold} {edge} {edge} {32*hold-edge} {64*hold})
+* Each code is read at the end of its 3.2 us hold, lead (50 ns) before the next edge. After each edge
+* the update hold keeps Mout's gate for up to 2 us (slow_1p08V_m40C), and a code comes within 1e-3 LSB
+* of its DC point about 2.9 us after its edge there (make staircase-check). A DC sweep falls back to
+* gmin stepping at every code step, because Newton from one code cannot cross the logic's flip of a
+* steering pair. The bits drive the D pins directly: through kit buffers the staircase stopped with a
+* time step too small at a buffer node in most runs. A step limit of 100 or 200 ns stopped it the same
+* way at the EN buffer, so the limit stays at 25 ns.
+.param hold=3.2u edge=1n lead=50n
+Vd0 d0 0 pulse(0 {vdd} {hold+lead} {edge} {edge} {hold-edge} {2*hold})
+Vd1 d1 0 pulse(0 {vdd} {2*hold+lead} {edge} {edge} {2*hold-edge} {4*hold})
+Vd2 d2 0 pulse(0 {vdd} {4*hold+lead} {edge} {edge} {4*hold-edge} {8*hold})
+Vd3 d3 0 pulse(0 {vdd} {8*hold+lead} {edge} {edge} {8*hold-edge} {16*hold})
+Vd4 d4 0 pulse(0 {vdd} {16*hold+lead} {edge} {edge} {16*hold-edge} {32*hold})
+Vd5 d5 0 pulse(0 {vdd} {32*hold+lead} {edge} {edge} {32*hold-edge} {64*hold})
 Ven cen 0 {vdd}
 Xbufen en cen vddd 0 sg13g2_buf_1
 
@@ -40,11 +43,11 @@ Xdut d0 d1 d2 d3 d4 d5 en iref iout vdd 0 kowl
 echo "linearity: operating point at code 0"
 op
 echo "linearity: code sweep"
-tran 100n 192u 0 25n
+tran 100n 204.8u 0 25n
 linearize
 
 * END OF EACH HOLD
-* Samples fall every 100 ns from 0, so code k ends at sample 30 (k + 1).
+* Samples fall every 100 ns from 0, so code k ends at sample 32 (k + 1).
 let iout_time = i(viout)
 let iref_time = i(viref)
 let codes = vector(64)
@@ -52,8 +55,8 @@ let iout = codes*0
 let iref = codes*0
 let k = 0
 while k < 64
-  let iout[k] = iout_time[30*(k+1)]
-  let iref[k] = iref_time[30*(k+1)]
+  let iout[k] = iout_time[32*(k+1)]
+  let iref[k] = iref_time[32*(k+1)]
   let k = k + 1
 end
 setscale codes

@@ -15,11 +15,12 @@ def seconds(text):
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
 def test_reads_fall_at_the_end_of_each_hold(deck):
     text = deck.read_text()
-    hold = seconds(re.search(r"^\.param hold=(\S+)", text, re.M).group(1))
+    hold, edge, lead = (seconds(value) for value in re.search(r"^\.param hold=(\S+) edge=(\S+) lead=(\S+)$", text, re.M).groups())
     step, stop = (seconds(value) for value in re.search(r"^tran (\S+) (\S+)", text, re.M).groups())
     stride = int(re.search(r"iout_time\[(\d+)\*\(k\+1\)\]", text).group(1))
     assert stride * step == pytest.approx(hold)
     assert stop == pytest.approx(64 * hold)
+    assert 0 < lead < hold - edge
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
@@ -30,6 +31,6 @@ def test_each_bit_toggles_after_its_hold(deck):
         _, delay, _, _, width, period = re.findall(r"\{([^}]*)\}", line)
         weight = 2**bit
         hold = f"{weight}*hold" if bit else "hold"
-        assert delay == f"{weight + 0.1:g}*hold"
+        assert delay == f"{hold}+lead"
         assert width == f"{hold}-edge"
         assert period == f"{2 * weight}*hold"

@@ -13,14 +13,14 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 
 * CODE STAIRCASE
-* 3 us a code, read at the end of each hold, with the bits on the D pins as in the linearity bench.
-.param hold=3u edge=1n
-Vd0 d0 0 pulse(0 {vdd} {1.1*hold} {edge} {edge} {hold-edge} {2*hold})
-Vd1 d1 0 pulse(0 {vdd} {2.1*hold} {edge} {edge} {2*hold-edge} {4*hold})
-Vd2 d2 0 pulse(0 {vdd} {4.1*hold} {edge} {edge} {4*hold-edge} {8*hold})
-Vd3 d3 0 pulse(0 {vdd} {8.1*hold} {edge} {edge} {8*hold-edge} {16*hold})
-Vd4 d4 0 pulse(0 {vdd} {16.1*hold} {edge} {edge} {16*hold-edge} {32*hold})
-Vd5 d5 0 pulse(0 {vdd} {32.1*hold} {edge} {edge} {32*hold-edge} {64*hold})
+* 3.2 us a code, read at the end of each hold, with the bits on the D pins as in the linearity bench.
+.param hold=3.2u edge=1n lead=50n
+Vd0 d0 0 pulse(0 {vdd} {hold+lead} {edge} {edge} {hold-edge} {2*hold})
+Vd1 d1 0 pulse(0 {vdd} {2*hold+lead} {edge} {edge} {2*hold-edge} {4*hold})
+Vd2 d2 0 pulse(0 {vdd} {4*hold+lead} {edge} {edge} {4*hold-edge} {8*hold})
+Vd3 d3 0 pulse(0 {vdd} {8*hold+lead} {edge} {edge} {8*hold-edge} {16*hold})
+Vd4 d4 0 pulse(0 {vdd} {16*hold+lead} {edge} {edge} {16*hold-edge} {32*hold})
+Vd5 d5 0 pulse(0 {vdd} {32*hold+lead} {edge} {edge} {32*hold-edge} {64*hold})
 Ven cen 0 {vdd}
 Xbufen en cen vddd 0 sg13g2_buf_1
 
@@ -36,7 +36,7 @@ Xdet load load 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 Xwire iout 0 cparasitic c=100f
 
 .control
-tran 100n 192u 0 25n
+tran 100n 204.8u 0 25n
 linearize
 let iout_time = i(viout)
 let iref_time = i(viref)
@@ -45,8 +45,8 @@ let iout = codes*0
 let iref = codes*0
 let k = 0
 while k < 64
-  let iout[k] = iout_time[30*(k+1)]
-  let iref[k] = iref_time[30*(k+1)]
+  let iout[k] = iout_time[32*(k+1)]
+  let iref[k] = iref_time[32*(k+1)]
   let k = k + 1
 end
 setscale codes

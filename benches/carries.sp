@@ -1,4 +1,4 @@
-KOWL code steps over the major carries, 63 to 32, 32 to 31, 31 to 32, 32 to 63 and 63 to 0
+KOWL code steps over the major carries, 63 to 32, 32 to 31, 31 to 32, 32 to 63, 63 to 0 and 0 to 63
 .include ../circuits/kowl.sp
 .include sg13g2_stdcell.spice
 
@@ -7,11 +7,11 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vhigh high 0 {vdd}
 
-* CODES 63, 32, 31, 32, 63, 0, EDGES AT 6, 16, 26, 36 AND 46 US
+* CODES 63, 32, 31, 32, 63, 0, 63, EDGES AT 6, 16, 26, 36, 46 AND 56 US
 * The first code-63 hold gives the full scale for the LSB of this run.
 Vlow low 0 pwl(0 {vdd} 6u {vdd} 6.001u 0 16u 0 16.001u {vdd} 26u {vdd} 26.001u 0 36u 0 36.001u {vdd}
-+ 46u {vdd} 46.001u 0)
-Vmsb msb 0 pwl(0 {vdd} 16u {vdd} 16.001u 0 26u 0 26.001u {vdd} 46u {vdd} 46.001u 0)
++ 46u {vdd} 46.001u 0 56u 0 56.001u {vdd})
+Vmsb msb 0 pwl(0 {vdd} 16u {vdd} 16.001u 0 26u 0 26.001u {vdd} 46u {vdd} 46.001u 0 56u 0 56.001u {vdd})
 Xbuf0 d0 low vddd 0 sg13g2_buf_1
 Xbuf1 d1 low vddd 0 sg13g2_buf_1
 Xbuf2 d2 low vddd 0 sg13g2_buf_1
@@ -35,7 +35,7 @@ Xdut d0 d1 d2 d3 d4 d5 en iref iout vdd 0 kowl
 
 .control
 save i(viout) xdut.vg
-tran 2n 56u
+tran 2n 66u
 let iout = i(viout)
 let vg = v(xdut.vg)
 wrdata carries.dat iout vg

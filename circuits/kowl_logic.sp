@@ -1,4 +1,4 @@
-.subckt kowl_logic D0 D1 D2 D3 D4 D5 EN GC S0 S1 S2 S3 S4 S5 SB0 SB1 SB2 SB3 SB4 SB5 ENB VDD VSS
+.subckt kowl_logic D0 D1 D2 D3 D4 D5 EN GC S0 S1 S2 S3 S4 S5 SB0 SB1 SB2 SB3 SB4 SB5 ENB TRACK TRACKB VDD VSS
 
 * ENABLE
 Xenp ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -29,6 +29,42 @@ Xsta STX ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 Xstb STEER WAIT STX VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xstc STEER ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xstd STEER WAIT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* UPDATE HOLD
+* Any edge of D charges HL to VDD for about 15 ns. HL then runs down through Xhl1 to Xhl3, and Mout's gate
+* is held until HL falls below the inverter's threshold, about 1 to 2 us later, so the steering pairs'
+* spikes stay on MI. HL rests at VSS, where the operating point's gmin stepping pulls it. With HL resting
+* at VDD through a weak pull-up, 11 of 30 bench operating points fell back to source stepping. While
+* STEER is low HL is held at VSS, so EN and the supply ramp start without a hold.
+Xe0 D0 HL VDD VSS kowl_edge
+Xe1 D1 HL VDD VSS kowl_edge
+Xe2 D2 HL VDD VSS kowl_edge
+Xe3 D3 HL VDD VSS kowl_edge
+Xe4 D4 HL VDD VSS kowl_edge
+Xe5 D5 HL VDD VSS kowl_edge
+Xhl1 HL VDD hl1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three in series, about 0.3 uA
+Xhl2 hl1 VDD hl2 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xhl3 hl2 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xhlc HL VSS cap_cmim w=21.6u l=21.6u $ 0.7 pF
+Xsbp STEERB STEER VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsbn STEERB STEER VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhls HL STEERB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xhnp HN HL VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so the slow ramp on HL draws little
+Xhnn HN HL VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xhbp HB HN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xhbn HB HN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* SWITCH DRIVE
+* TRACK and TRACKB open the switch at Mout's gate at once, and close it over about 0.3 us, so the
+* held gate joins the filter gradually.
+Xtkl tkfeed VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow rise, about 0.5 uA
+Xtkp TRACK HB tkfeed VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtkn TRACK HB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtkc TRACK VSS cap_cmim w=9.1u l=9.1u $ 0.125 pF
+Xtbp TRACKB HN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xtbn TRACKB HN tbsink VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtbl tbsink VDD VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow fall
+Xtbc TRACKB VSS cap_cmim w=9.1u l=9.1u
 
 * BIT GATES
 * OFFk = not (Dk and STEER), ONk = not OFFk, so every steering pair parks on DUMPL while STEER is low.
@@ -160,3 +196,19 @@ Xsb5nb SB5 S5 sb5sink VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 Xsb5m sb5sink VDD VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xsb5c SB5 VSS cap_cmim w=14.1u l=14.1u
 .ends kowl_logic
+
+* EDGE DETECTOR
+* PULL is driven to VDD while D and its delayed copy DD differ.
+.subckt kowl_edge D PULL VDD VSS
+Xi1p DN D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xi1n DN D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xi2p DD DN VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow, sets the pulse
+Xi2n DD DN VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xdc DD VSS cap_cmim w=5.2u l=5.2u $ 40 fF
+Xi3p DDN DD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xi3n DDN DD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xrise rx DN VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so twelve stacks leak little into HL at 125 C
+Xrisd PULL DD rx VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xfall fx D VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xfald PULL DDN fx VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends kowl_edge

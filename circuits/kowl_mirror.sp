@@ -1,4 +1,4 @@
-.subckt kowl_mirror GC IOUTL DUMPL IOUT VCN VCP VBN EN ENB VDD VSS
+.subckt kowl_mirror GC IOUTL DUMPL IOUT VCN VCP VBN EN ENB TRACK TRACKB VDD VSS
 
 * OUTPUT CASCODES
 * MNC and MND are alike and near weak inversion, so DUMPL moves little while MND spans 5 to 15 uA.
@@ -26,7 +26,7 @@ Xkc XO VCN KN VSS sg13_lv_nmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=
 * 192/1 um cured that but raised the code-0 output at ff and 125 C from 16 to 82 nA.
 Xmin XI MI VDD VDD sg13_lv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ i_f about 4 at 10 uA, four times the cascodes' area
 Xminc MI VCB XI VDD sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
-Xmout XO MI VDD VDD sg13_lv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ alike Min
+Xmout XO MG VDD VDD sg13_lv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ alike Min
 * Moutc is narrow because its drain junction sets the output resistance at ff and 125 C. At Minc's 48/1 um
 * IOUT changed by 5.4 nA/V there, against 1.0 nA/V at 8/1 um. Its gate is driven by the booster, so it
 * needs no match with Minc.
@@ -52,7 +52,7 @@ Xcbq VCB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * Moutc's output resistance times a loop gain of about 40 dB. The inputs are NMOS and the stage is folded,
 * because XI and XO sit within 0.2 V of VDD.
 Xbt BT VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail, 1 uA
-Xb1 BF1 XI BT VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xb1 BF1 XIH BT VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xb2 BF2 XO BT VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xbpn BP VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA
 Xbp BP BP VDD VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -70,14 +70,27 @@ Xgbq GB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 Xbpq BP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xbmq BM ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* SUPPLY-STEP BALANCE
-* MI follows VDD, and its capacitance to VSS (MNC's drain and the wire, about 80 fF) takes C dVDD/dt out of
-* the mirror input, which Mout copies to IOUT. A capacitance from XO to VSS returns it through Moutc. With
-* Xcf also on XO, 40 fF holds IOUT within 5.8 LSB on a 0.24 V, 10 ns step.
-Xcxo XO VSS cap_cmim w=5.16u l=5.16u $ 40 fF
+* OUTPUT FILTER AND UPDATE HOLD
+* Mout's gate MG follows MI through Xrf, and every capacitance on MG goes to VDD (Mout's own gate, the
+* MIM's bottom plate, Xrf's body and the route), so MG keeps Mout's VSG through a supply edge. The
+* switch opens for the hold after each code edge and leaves MG on its capacitance while the steering
+* pairs spike on MI. It sits on MI's side of Xrf, because its PMOS channel couples to TRACKB, which
+* stays at VSS through a supply edge. On MG that coupling doubled the move of IOUT.
+Xsn MI TRACK MR VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsp MI TRACKB MR VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ wide for slow, where MI is only 0.55 V above VSS
+* Half-width dummies take back the charge that the switch's channels leave on MR when it opens.
+Xdn MR TRACKB MR VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdp MR TRACK MR VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xrf MR MG VDD rppd w=0.5u l=118u $ 60 kohm, rppd for its narrow spread over the corners
+Xcmg MG VDD cap_cmim w=25.8u l=25.8u $ 1 pF beside Mout's 1.2 pF, bottom plate on VDD
+* The booster's reference is held too. XI moves by up to 0.1 V between codes 0 and 63, and with XO
+* following it a held Mout would change its current by 5 % through its drain.
+Xsx XI TRACKB XIH VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ XI is within 0.3 V of VDD
+Xcxh XIH VDD cap_cmim w=8.2u l=8.2u $ 0.1 pF
 
 * WIRE LOADS
 Xwmi MI VSS cparasitic c=40f
+Xwmg MG VDD cparasitic c=20f $ routed over the mirror's well
 Xwiout IOUT VSS cparasitic c=40f
 
 .ends kowl_mirror

@@ -74,6 +74,7 @@ def droop(time, iout, events, hold):
         after = t > edge
         peak = error[after][np.argmax(np.abs(error[after]))]
         figures[f"deviation_{name}_lsb"] = peak
+        figures[f"swing_{name}_lsb"] = abs(peak)
         figures[f"recovery_{name}_us"] = (settling.last_exit(t, error, edge) - edge) * 1e6
         notes.append(f"code {code}, supply {direction}: level {before * 1e6:.5g} to {final * 1e6:.5g} uA "
                      f"({(final - before) / lsb:+.3g} LSB)")
@@ -89,7 +90,7 @@ def measure(path, events, hold):
 def main():
     parser = argparse.ArgumentParser(
         description="For each supply step: the largest deviation of IOUT from its final value after the step, "
-        "signed, and the time from the start of the step until IOUT stays within 0.5 LSB of that value. "
+        "signed and as a magnitude (swing), and the time from the start of the step until IOUT stays within 0.5 LSB of that value. "
         "The final value is the mean over the last 5% of the hold after the step, and one LSB is the "
         "code-63 level before the first code-63 step over 63."
     )

@@ -65,6 +65,7 @@ def test_known_deviations(tmp_path):
     figures, _ = measure(tmp_path)
     for name, (_, size) in SHAPES.items():
         assert figures[f"deviation_{name}_lsb"] == pytest.approx(size, abs=0.01)
+        assert figures[f"swing_{name}_lsb"] == pytest.approx(abs(size), abs=0.01)
         assert figures[f"recovery_{name}_us"] == pytest.approx(band_exit(size) * 1e6, rel=2e-3)
 
 
@@ -80,6 +81,7 @@ def test_larger_swing_wins_in_either_order(tmp_path, first, later, worst):
     shapes = dict(SHAPES, **{"63_down": (62.96, first)})
     figures, _ = measure(tmp_path, shapes=shapes, extra={"63_down": later})
     assert figures["deviation_63_down_lsb"] == pytest.approx(worst, abs=0.05)
+    assert figures["swing_63_down_lsb"] == pytest.approx(abs(worst), abs=0.05)
 
 
 # UNJUDGED RECORDS
@@ -148,7 +150,7 @@ def test_command_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["deviation_63_up_lsb"]) == pytest.approx(16, abs=0.01)
-    assert len(figures) == 8
+    assert len(figures) == 12
 
 
 @pytest.mark.parametrize("arguments", [["absent.dat", "--events", *EVENTS, "--hold", HOLD],

@@ -50,11 +50,13 @@ Xcbq VCB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * BOOSTER
 * Drives Moutc's gate so that XO follows XI. Mout then copies Min at Min's own drain voltage, and IOUT sees
 * Moutc's output resistance times a loop gain of about 40 dB. The inputs are NMOS and the stage is folded,
-* because XI and XO sit within 0.2 V of VDD.
-Xbt BT VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail, 1 uA
+* because XI and XO sit within 0.2 V of VDD. At enable GB starts at VDD and must slew down before IOUT
+* rises. With 1 uA branches that took 0.8 us at slow, long enough for MG, behind the filter, to settle
+* while XO charged to VDD, and IOUT overshot by 12.7 % of full scale. 3 uA branches cure it.
+Xbt BT VBN VSS VSS sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ tail, 3 uA
 Xb1 BF1 XIH BT VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xb2 BF2 XO BT VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xbpn BP VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA
+Xbpn BP VBN VSS VSS sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 uA
 Xbp BP BP VDD VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Xbs1 BF1 BP VDD VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion, 0.15 V of VSD is enough
 Xbs2 BF2 BP VDD VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

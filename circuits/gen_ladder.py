@@ -41,10 +41,10 @@ def unit(name, d, s, g, w, l, ng, comment=""):
 
 
 def gate_switch(name, gate, on, off, vg):
-    """TG from VG to the steering gate while `on` is high, pull-down while `off` is high."""
+    """TG from VG to the steering gate while `on` is high (PMOS well on VG), pull-down while `off` is high."""
     return [
         mos(f"{name}tn", vg, on, gate, "VSS", "sg13_lv_nmos", SWITCH_W, SWITCH_L, 1),
-        mos(f"{name}tp", vg, off, gate, "VDD", "sg13_lv_pmos", SWITCH_W, SWITCH_L, 1),
+        mos(f"{name}tp", vg, off, gate, vg, "sg13_lv_pmos", SWITCH_W, SWITCH_L, 1),
         mos(f"{name}pd", gate, off, "VSS", "VSS", "sg13_lv_nmos", SWITCH_W, SWITCH_L, 1),
     ]
 

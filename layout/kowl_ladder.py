@@ -204,7 +204,7 @@ SWITCHES = [
     ("swd{k}pd", "nmos", 15.5, "gd", "VSS", "S"),
 ]
 NTAP_X = 8.6
-SWITCH_TRACKS = ["VDD", "VG", "gi", "gd"]   # top down, under the lower tie row
+SWITCH_TRACKS = ["VG", "gi", "gd"]          # top down, under the lower tie row
 GATE_TRACKS = ["S", "SB"]                   # top down, under the switches
 
 
@@ -316,16 +316,18 @@ def draw(kit):
             gate_vias.setdefault(gate, []).append(gate_x)
 
         # well and its tie for both PMOS
+        # The well is tied to VG, not VDD. With no body effect the PMOS keeps the steering gate's DC path
+        # to VG at 1.08 V and -40 C, where the NMOS half is below threshold.
         pmos_x = [x0 + dx for _, kind, dx, *_ in SWITCHES if kind == "pmos"]
         rect(top, NWELL, pmos_x[0] - 0.7, device_y - 1.0, pmos_x[-1] + pmos_width + 0.7, device_y + switch_w + 0.7)
         tie_x, tie_y = x0 + NTAP_X, device_y - 0.15
         rect(top, ACTIV, tie_x, tie_y, tie_x + 0.36, tie_y + 0.8)
         for dy in (0.2, 0.6):
             square(top, CONT, tie_x + 0.18, tie_y + dy, 0.16)
-        y = switch_track_y["VDD"]
+        y = switch_track_y["VG"]
         rect(top, METAL1, tie_x + 0.04, tie_y + 0.05, tie_x + 0.32, y + 0.15)
         via1(top, tie_x + 0.18, y)
-        switch_vias.setdefault("VDD", []).append((tie_x + 0.18, y))
+        switch_vias["VG"].append((tie_x + 0.18, y))
 
         # local gate lines, one port each
         for gate, xs in gate_vias.items():
@@ -354,7 +356,11 @@ def draw(kit):
         xs = [x for x, _ in points]
         y = points[0][1]
         rect(top, METAL2, min(xs) - 0.3, y - STRAP / 2, max(xs) + 0.3, y + STRAP / 2)
-    label(top, METAL2, "VDD", min(x for x, _ in switch_vias["VDD"]) - 0.1, switch_track_y["VDD"])
+
+    # VDD pin for the parent's port list, with nothing of the ladder on it
+    y = switch_track_y["VG"]
+    rect(top, METAL2, 0.0, y - STRAP / 2, 1.0, y + STRAP / 2)
+    label(top, METAL2, "VDD", 0.5, y)
 
     # channel straps
     for net in CHANNEL:

@@ -40,7 +40,7 @@ Xwire iout 0 cparasitic c=100f
 
 * BLOCKS AS IN THE TOP, LOOP OPENED AT GC FOR THE PROBE
 Xbias iref vg vg vcn vcp vbn vbp lift en enb vdd 0 kowl_bias
-Xlogic d0 d1 d2 d3 d4 d5 en gc s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 enb track trackb vdd 0 kowl_logic
+Xlogic d0 d1 d2 d3 d4 d5 en gc s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 enb vbn track trackb vdd 0 kowl_logic
 Xladder vg s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 ioutl dumpl lift vdd 0 kowl_ladder
 Xota dumpl ioutl gc_drv vbn vbp en enb vdd 0 kowl_ota
 Xmirror gc ioutl dumpl iout vcn vcp vbn en enb track trackb vdd 0 kowl_mirror

@@ -42,7 +42,7 @@ Xwire iout 0 cparasitic c=100f
 * Every gate on the bus, the ladder's too, stays on the far side of the probe. With the ladder on the
 * driver's side its current would close a second loop through LIFT into the replica.
 Xbias iref vg_drv vg vcn vcp vbn vbp lift en enb vdd 0 kowl_bias
-Xlogic d0 d1 d2 d3 d4 d5 en gc s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 enb track trackb vdd 0 kowl_logic
+Xlogic d0 d1 d2 d3 d4 d5 en gc s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 enb vbn track trackb vdd 0 kowl_logic
 Xladder vg s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 ioutl dumpl lift vdd 0 kowl_ladder
 Xota dumpl ioutl gc vbn vbp en enb vdd 0 kowl_ota
 Xmirror gc ioutl dumpl iout vcn vcp vbn en enb track trackb vdd 0 kowl_mirror

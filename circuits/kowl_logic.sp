@@ -1,4 +1,4 @@
-.subckt kowl_logic D0 D1 D2 D3 D4 D5 EN GC S0 S1 S2 S3 S4 S5 SB0 SB1 SB2 SB3 SB4 SB5 ENB TRACK TRACKB VDD VSS
+.subckt kowl_logic D0 D1 D2 D3 D4 D5 EN GC S0 S1 S2 S3 S4 S5 SB0 SB1 SB2 SB3 SB4 SB5 ENB VBN TRACK TRACKB VDD VSS
 
 * ENABLE
 Xenp ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -31,20 +31,20 @@ Xstc STEER ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 Xstd STEER WAIT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * UPDATE HOLD
-* Any edge of D charges HL to VDD for about 15 ns. HL then runs down through Xhl1 to Xhl3, and Mout's gate
-* is held until HL falls below the inverter's threshold, about 1 to 2 us later, so the steering pairs'
-* spikes stay on MI. HL rests at VSS, where the operating point's gmin stepping pulls it. With HL resting
-* at VDD through a weak pull-up, 11 of 30 bench operating points fell back to source stepping. While
-* STEER is low HL is held at VSS, so EN and the supply ramp start without a hold.
+* Any edge of D charges HL to VDD for about 15 ns. HL then runs down through Xhl1, a third of a VBN unit
+* current, and Mout's gate is held until HL falls below the inverter's threshold, about 1.3 us later, so
+* the steering pairs' spikes stay on MI. The hold time follows IREF. With a sink gated from VDD the hold
+* grew so long at slow, 125 C and 1.08 V that the linearity staircase read the carries before the release.
+* HL rests at VSS, where the operating point's gmin stepping pulls it. With HL resting at VDD through a
+* weak pull-up, 11 of 30 bench operating points fell back to source stepping. While STEER is low HL is
+* held at VSS, so EN and the supply ramp start without a hold.
 Xe0 D0 HL VDD VSS kowl_edge
 Xe1 D1 HL VDD VSS kowl_edge
 Xe2 D2 HL VDD VSS kowl_edge
 Xe3 D3 HL VDD VSS kowl_edge
 Xe4 D4 HL VDD VSS kowl_edge
 Xe5 D5 HL VDD VSS kowl_edge
-Xhl1 HL VDD hl1 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three in series, about 0.3 uA
-Xhl2 hl1 VDD hl2 VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xhl3 hl2 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xhl1 HL VBN VSS VSS sg13_lv_nmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.33 uA from IREF, so the hold time follows IREF and not temperature
 Xhlc HL VSS cap_cmim w=21.6u l=21.6u $ 0.7 pF
 Xsbp STEERB STEER VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xsbn STEERB STEER VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -8,7 +8,7 @@ KOWL model fit, bias, OTA and mirror with the ladder's currents drawn by the ben
 * DAC run. The ladder is parked on its own outputs, held at DUMPL's level, and still carries IREF into LIFT.
 Xladder vg s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 parkl parkd lift vdd 0 kowl_ladder
 Xbias iref vg vg vcn vcp vbn vbp lift en enb vdd 0 kowl_bias
-Xlogic 0 0 0 0 0 0 en gc s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 enb track trackb vdd 0 kowl_logic
+Xlogic 0 0 0 0 0 0 en gc s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 enb vbn track trackb vdd 0 kowl_logic
 Xota dumpl ioutl gc vbn vbp en enb vdd 0 kowl_ota
 Xmirror gc ioutl dumpl iout vcn vcp vbn en enb track trackb vdd 0 kowl_mirror
 Eparkl parkl 0 dumpl 0 1

@@ -141,15 +141,45 @@ def plot_compliance(run, out):
     save(figure, (axis,), out / "compliance.png")
 
 
+# UPDATE HOLD AND FILTER
+# The earlier design's runs are optional; without them only the present curves are drawn.
+def plot_hold(run, out, before=None):
+    runs = [(run, "with hold and filter", "k")]
+    if before is not None:
+        runs.insert(0, (before, "without", "tab:red"))
+    figure, (left, right) = plt.subplots(1, 2, sharey=False)
+    for folder, label, color in runs:
+        time, values = wrdata.read(folder / "carries" / TYPICAL / "carries.dat", 2, strict=False, min_rows=10)
+        inside = (time > 25.5e-6) & (time < 29e-6)
+        lsb = values[time < 6e-6, 0][-1] / 63
+        left.plot((time[inside] - 26e-6) * 1e6, values[inside, 0] / lsb, color=color, linewidth=1.0, label=label)
+        time, values = wrdata.read(folder / "droop" / TYPICAL / "droop.dat", 1, strict=False, min_rows=10)
+        inside = (time > 4.8e-6) & (time < 6e-6)
+        lsb = values[time < 5e-6, 0][-1] / 63
+        right.plot((time[inside] - 5e-6) * 1e6, values[inside, 0] / lsb, color=color, linewidth=1.0, label=label)
+    left.set_ylim(29, 35)
+    left.set_xlabel("time from the code edge (us)")
+    left.set_ylabel("IOUT (LSB)")
+    left.set_title("Code 31 to 32, typical")
+    right.set_ylim(57, 66)
+    right.set_xlabel("time from the supply edge (us)")
+    right.set_title("VDD 1.32 to 1.08 V, code 63")
+    left.legend(fontsize=7)
+    save(figure, (left, right), out / "hold.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the spec folder of a signoff run, e.g. build/signoff/kowl/spec")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    parser.add_argument("--before", type=Path,
+                        help="spec folder of a run of the design without update hold and filter, for the hold curves")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     plt.rcParams.update(STYLE)
     for plot in (plot_transfer, plot_linearity, plot_settling, plot_loop_gain, plot_function, plot_compliance):
         plot(args.run, args.out)
+    plot_hold(args.run, args.out, args.before)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ Vddd vddd 0 {vdd}
 
 * CODE STAIRCASE
 * 3.2 us a code, read at the end of each hold, with the bits on the D pins as in the linearity bench.
-.param hold=3.2u edge=1n lead=50n
+.param hold=3.2u edge=5n lead=50n
 Vd0 d0 0 pulse(0 {vdd} {hold+lead} {edge} {edge} {hold-edge} {2*hold})
 Vd1 d1 0 pulse(0 {vdd} {2*hold+lead} {edge} {edge} {2*hold-edge} {4*hold})
 Vd2 d2 0 pulse(0 {vdd} {4*hold+lead} {edge} {edge} {4*hold-edge} {8*hold})

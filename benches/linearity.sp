@@ -8,7 +8,7 @@ Vddd vddd 0 {vdd}
 
 * CODE STAIRCASE
 * Each code is read at the end of its 3.2 us hold, lead (50 ns) before the next edge. After each edge
-* the update hold keeps Mout's gate for about 1.3 us, and a code comes within 1e-3 LSB of its DC point
+* the update hold keeps Mout's gate for about 1.5 us, and a code comes within 1e-3 LSB of its DC point
 * about 2.9 us after its edge at slow (make staircase-check). A DC sweep falls back to gmin stepping at
 * every code step, because Newton from one code cannot cross the logic's flip of a steering pair. The
 * bits drive the D pins directly: through kit buffers the staircase stopped with a time step too small

@@ -32,7 +32,7 @@ Xstd STEER WAIT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 
 * UPDATE HOLD
 * Any edge of D charges HL to VDD for about 15 ns. HL then runs down through Xhl1, a third of a VBN unit
-* current, and Mout's gate is held until HL falls below the inverter's threshold, about 1.3 us later, so
+* current, and Mout's gate is held until HL falls below the inverter's threshold, about 1.5 us later, so
 * the steering pairs' spikes stay on MI. The hold time follows IREF. With a sink gated from VDD the hold
 * grew so long at slow, 125 C and 1.08 V that the linearity staircase read the carries before the release.
 * HL rests at VSS, where the operating point's gmin stepping pulls it. With HL resting at VDD through a

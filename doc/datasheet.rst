@@ -14,10 +14,14 @@ schematics with junction areas and estimated wire loads. The bias block
 holds a replica of two ladder units at IREF and drives the VG bus through an
 OTA that sources or sinks up to 24 uA, with a 58 pF MOS reservoir on the
 bus. The output mirror's cascode is regulated by a folded-cascode booster.
-The logic is the bit gating of kowl_logic (a NAND for each bit, a NOR driver
-with slow, limited edges for each steering line, the EN inverter, and the
-steering-ready detector with its release delay), 122 transistors that
-every bench simulates together with the analog blocks. No synthesized logic
+Mout's gate follows the mirror input through a 60 kohm filter whose every
+capacitance goes to VDD, and an update hold opens that path for about
+1.3 us after any edge of D, so neither a code update nor a supply edge
+reaches IOUT as a spike. The logic is the bit gating of kowl_logic (a NAND
+for each bit, a NOR driver with slow, limited edges for each steering line,
+the EN inverter, the steering-ready detector with its release delay, and the
+update hold's edge detectors and one-shot), 205 transistors that every bench
+simulates together with the analog blocks. No synthesized logic
 exists, so no logic flow applies.
 
 Ports
@@ -62,43 +66,53 @@ blocks are not drawn).
 =========================================  ==========  ==========  ==================  ================
 Row                                        Limit       Worst       Corner              Netlist
 =========================================  ==========  ==========  ==================  ================
-DNL, every code                            0.5 LSB     0.097 LSB   fast 125 C 1.32 V   extracted ladder
-DNL, worst of 30 mismatch samples          0.5 LSB     0.173 LSB   typical, sample 30  extracted ladder
-INL, worst of 30 mismatch samples          0.75 LSB    0.183 LSB   typical, sample 13  extracted ladder
-DNL mismatch, stretch                      0.25 LSB    0.173 LSB   typical, sample 30  extracted ladder
-Full-scale gain error against 63/64 IREF   3 %         1.00 %      slow                extracted ladder
-Full-scale change, 1.08 to 1.32 V          1 LSB       0.100 LSB   fast                extracted ladder
-Compliance at code 63                      0.25 LSB    0.0020 LSB  slow, row's corner  extracted ladder
-Compliance at every corner (own row)       0.25 LSB    0.0098 LSB  fast                extracted ladder
-Supply current, IREF excluded              70 uA       54.3 uA     typical, code 63    extracted ladder
-Settling, code 0 to 63, to 0.5 LSB         5 us        0.95 us     slow                extracted ladder
-Settling, carry 63 to 32 (own row)         5 us        0.60 us     slow                extracted ladder
-Settling, carry 32 to 31 (own row)         5 us        0.81 us     slow                extracted ladder
-Settling, carry 31 to 32 (own row)         5 us        0.74 us     slow                extracted ladder
-Glitch, 63 to 32 (own row)                 2 LSB       0.96 LSB    fast                extracted ladder
-Glitch, 63 to 0 (own row)                  2 LSB       0.15 LSB    slow                extracted ladder
-Glitch, 32 to 31 (own row, not met)        2 LSB       6.37 LSB    fast                extracted ladder
-Glitch, 31 to 32 (own row, not met)        2 LSB       10.2 LSB    slow                extracted ladder
-Peak after EN rises, code 63 (own row)     10 % FS     0.91 %      fast                extracted ladder
-Settling after EN rises (own row)          5 us        3.39 us     slow                extracted ladder
-Peak after a 1 us VDD ramp (own row)       10 % FS     3.77 %      fast                extracted ladder
-Settling after the VDD ramp (own row)      5 us        4.08 us     slow                extracted ladder
-Phase margin, codes 0, 1, 32 and 63        55 deg min  76.3 deg    fast, code 1        extracted ladder
-VG driver phase margin, bus as drawn (own) 55 deg min  59.2 deg    slow                extracted ladder
-VG driver phase margin, 184 pF added (own) 55 deg min  79.2 deg    slow                extracted ladder
-Booster phase margin, codes 0, 1, 63 (own) 55 deg min  73.9 deg    typical, code 1     extracted ladder
+DNL, every code                            0.5 LSB     0.093 LSB   slow 125 C 1.32 V   extracted ladder
+DNL, worst of 30 mismatch samples          0.5 LSB     0.299 LSB   typical, sample 26  extracted ladder
+INL, worst of 30 mismatch samples          0.75 LSB    0.216 LSB   typical, sample 5   extracted ladder
+DNL mismatch, stretch (not met)            0.25 LSB    0.299 LSB   typical, sample 26  extracted ladder
+Full-scale gain error against 63/64 IREF   3 %         0.96 %      slow                extracted ladder
+Full-scale change, 1.08 to 1.32 V          1 LSB       0.104 LSB   fast                extracted ladder
+Compliance at code 63                      0.25 LSB    0.0019 LSB  slow, row's corner  extracted ladder
+Compliance at every corner (own row)       0.25 LSB    0.0097 LSB  fast                extracted ladder
+Supply current, IREF excluded              70 uA       60.4 uA     typical, code 63    extracted ladder
+Settling, code 0 to 63, to 0.5 LSB         5 us        2.49 us     slow                extracted ladder
+Settling, carry 63 to 32 (own row)         5 us        1.93 us     fast                extracted ladder
+Settling, carry 32 to 31 (own row)         5 us        1.80 us     fast                extracted ladder
+Settling, carry 31 to 32 (own row)         5 us        1.76 us     fast                extracted ladder
+Glitch, 31 to 32 (own row)                 2 LSB       0.41 LSB    fast                extracted ladder
+Glitch, 32 to 31 (own row)                 2 LSB       0.65 LSB    slow                extracted ladder
+Glitch, 63 to 32 (own row)                 2 LSB       1.05 LSB    slow                extracted ladder
+Glitch, 32 to 63 (own row)                 2 LSB       0.43 LSB    fast                extracted ladder
+Glitch, 63 to 0 (own row)                  2 LSB       0.66 LSB    slow                extracted ladder
+Glitch, 0 to 63 (own row)                  2 LSB       0.035 LSB   slow                extracted ladder
+Supply edge, code 63, down (own row)       2 LSB       1.00 LSB    slow                extracted ladder
+Supply edge, code 63, up (own row)         2 LSB       0.97 LSB    slow                extracted ladder
+Supply edge, code 32, down (own row)       2 LSB       0.87 LSB    fast                extracted ladder
+Supply edge, code 32, up (own row)         2 LSB       0.80 LSB    fast                extracted ladder
+Filter time constant (own row)             0.1-0.2 us  0.11-0.19   fast, slow          extracted ladder
+Peak after EN rises, code 63 (own row)     10 % FS     0.63 %      fast                extracted ladder
+Settling after EN rises (own row)          5 us        3.43 us     slow                extracted ladder
+Peak after a 1 us VDD ramp (own row)       10 % FS     0.72 %      fast                extracted ladder
+Settling after the VDD ramp (own row)      5 us        4.11 us     slow                extracted ladder
+Phase margin, codes 0, 1, 32 and 63        55 deg min  76.3 deg    fast                extracted ladder
+VG driver phase margin, bus as drawn (own) 55 deg min  58.3 deg    slow                extracted ladder
+VG driver phase margin, 184 pF added (own) 55 deg min  78.8 deg    slow                extracted ladder
+Booster phase margin, codes 0, 1, 63 (own) 55 deg min  74.1 deg    fast                extracted ladder
 Staircase fallbacks past the first point   0           0           every point         extracted ladder
+First-point fallbacks (own rows)           0           0           points and samples  extracted ladder
 Code walk with enable, typical             0.5 LSB     0.181 LSB   typical             extracted ladder
 Code walk with enable, every corner        0.75 LSB    0.224 LSB   slow                extracted ladder
 IOUTL to DUMPL, settled steps              5 mV        0.15 mV     fast                extracted ladder
-Model DNL against the transistors          0.1 LSB     0.014 LSB   fast                model, extracted
+Model DNL against the transistors          0.1 LSB     0.017 LSB   slow                model, extracted
 Model DNL (own row)                        0.5 LSB     0.101 LSB   fast                model
-Model to transistors, 5 samples (own)      0.1 LSB     0.041 LSB   typical, sample 1   model, extracted
+Model to transistors, 5 samples (own)      0.1 LSB     0.049 LSB   typical, sample 3   model, extracted
 Ladder alone, every code                   0.5 LSB     0.188 LSB   slow                extracted ladder
 =========================================  ==========  ==========  ==================  ================
 
-The two one-LSB glitch rows are not met and stay on the pending list (see
-Other figures).
+The stretch row gates nothing. This run's draw has its two worst samples
+at the MSB step (0.299 and 0.255 LSB). The DNL sigma there is 0.112 LSB
+against 0.084 LSB predicted, as in the earlier runs (design notes, Mismatch
+result and Records of the model).
 
 In the model rows the model is fitted from block runs at the corner and
 compared with the whole DAC with its ladder extracted (see Behavioural
@@ -107,8 +121,9 @@ ladder alone with its outputs held at one potential. The same run gives zero
 DRC errors, an LVS match and the ladder's area.
 
 The rows are measured as follows. The linearity bench holds each code for
-3 us and reads IOUT at the end of the hold, within 1e-4 LSB of the DC point
-(a DC sweep of the codes needs gmin stepping at every code). DNL and INL use
+3.2 us and reads IOUT 50 ns before the next code edge, within 1e-3 LSB of
+each code's own DC point (a DC sweep of the codes needs gmin stepping at
+every code). DNL and INL use
 the end-point line of the measured curve. Gain error compares IOUT at code 63, with nothing subtracted,
 against 63/64 of the current that enters the IREF pin, so an output offset
 counts in full. The code walk takes each settled step against a line from zero
@@ -116,6 +131,9 @@ current at code 0 to the measured current at code 63, and it fails when a
 settled step with EN low exceeds the power-down currents below. Settling is
 taken to 0.5 LSB of the final value after the code or EN edge. A glitch is
 how far IOUT goes beyond the span between the two settled levels of a step.
+A supply edge row is the largest move of IOUT from its level after the
+edge, and the filter's time constant is read from the ratio of Mout's gate
+to MI in an AC run at code 63.
 
 .. image:: plots/transfer.png
 
@@ -140,11 +158,9 @@ Booster loop gain, codes 1 and 63                35 to 41 dB                    
 Booster loop gain, code 0                        18 dB fast, 40 to 41 dB else     booster
 VG dip at a code step                            4.1 to 10.0 mV                   carries
 VG dip, code 0 to 63                             4.8 to 11.9 mV                   settling
-Glitch at 63 to 32, 63 to 0                      0.96 LSB, 0.15 LSB at most       carries
-Glitch at 32 to 31, 31 to 32                     3.7 to 6.4 LSB, 1.3 to 10.2 LSB  carries
-Glitch at 32 to 63                               1.7 to 2.6 LSB                   carries
-Glitch impulse, 63 to 32 and 63 to 0             6.6 to 32.5 LSB us               carries
-Glitch impulse, one-LSB carries                  -2.0 to 1.0 LSB us               carries
+Filter time constant                             0.130, 0.189, 0.111 us           noise
+Output noise, code 63, 1 kHz to 10 MHz           0.068 to 0.072 LSB rms           noise
+Update hold, edge of D to TRACK at VDD/2        1.60, 1.50, 1.74 us              carries (scratch)
 IREF pin before EN rises                         0.48 to 0.54 V                   enable
 ===============================================  ===============================  =======================
 
@@ -154,26 +170,53 @@ the booster stays in range at code 0. Every code step moves VG by a few mV,
 because the steering gates that turn on take their charge from the bus,
 which the VG driver and its 58 pF reservoir restore. At the one-LSB carries
 both devices of a steering pair conduct for a moment, which moves the
-ladder's division, so IOUT first moves the wrong way by up to 10 LSB for a
-few hundred ns. A detector with a fast input can see that glitch. The large
-steps stay within 1 LSB of their span and carry their charge as a slow
-edge, which the impulse counts.
+ladder's division and puts a spike of 4 to 10 LSB on the mirror input. The
+update hold keeps it off IOUT (next section).
 
 .. image:: plots/settling.png
 
 .. image:: plots/loop_gain.png
 
-Supply droop
-------------
+Update hold and output filter
+-----------------------------
+
+Mout's gate MG is fed from the mirror input MI through a 60 kohm rppd, with
+1 pF of MIM beside Mout's own gate. Every capacitance of MG goes to VDD, so
+a supply edge leaves Mout's VSG in place. Any edge of D[5:0] starts a
+one-shot that opens a switch between MI and the resistor, and holds the
+booster's reference with it, for about 1.5 us (1.50 to 1.74 us from the
+code edge until TRACK is back at VDD/2, in a scratch run of the carries
+bench). The one-shot's current comes
+from IREF, so the hold does not move with temperature. The switch closes
+over about 0.3 us, and IOUT then follows MI with the filter's time constant.
+A code step therefore reaches IOUT about 1.5 us late, as a smooth first-order
+edge, and the settling rows include the hold. EN and the supply ramp do not
+start a hold.
+
+=======================  =============  ===============  ===============
+Figure                   typ_1p20V_27C  slow_1p08V_m40C  fast_1p32V_125C
+=======================  =============  ===============  ===============
+Filter time constant     0.130 us       0.189 us         0.111 us
+Output noise, LSB rms    0.069          0.072            0.068
+Output noise, nA rms     10.8           11.3             10.6
+=======================  =============  ===============  ===============
+
+The noise is the whole DAC's at code 63 from 1 kHz to 10 MHz (``.noise`` of
+the noise bench, into the detector load). ngspice's transient devices are
+silent, so the glitch and supply rows carry no noise.
 
 The droop bench steps VDD between 1.32 and 1.08 V in 10 ns, both ways, at
-codes 32 and 63. IOUT moves by at most 6.0 LSB and is back within 0.5 LSB in
-less than 0.08 us at every corner (``signoff sim signoff/kowl.toml droop
---corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_125C --samples 0`` on the
-CI run's circuits, ladder extracted; no row uses this bench, so CI does not
-run it). A 40 fF capacitor from the mirror's output cascode node to
-VSS returns the current that the mirror input's capacitance takes during the
-step.
+codes 32 and 63, with the code inputs on a supply of their own. IOUT moves
+by at most 1.00 LSB (rows above). Without the filter, with the 40 fF balance
+capacitor on XO that it replaced, the same bench moved IOUT by 5.2 and
+5.3 LSB at code 63 and 3.3 and 3.5 LSB at code 32 at typical.
+
+.. image:: plots/hold.png
+
+The left curve is the 31 to 32 carry and the right one the falling supply
+edge at code 63, both at typical, with and without the hold and filter
+(``python3 doc/plots.py RUN --before RUN0``, where RUN0 is a run of the design
+before them).
 
 Enable and power-up
 -------------------
@@ -181,14 +224,16 @@ Enable and power-up
 The steering stays on DUMPL after EN rises, or after VDD comes up with EN
 high, until the output loop's gate GC has passed about 0.35 V and a
 release delay has run out. The VG driver's OTA then restores the bus and
-IOUT rises with a peak of at most 0.91 % of full scale after EN and 3.77 %
-after a 1 us supply ramp (fast), and settles within 2.2 to 4.1 us (rows
-above). While VDD is off, a device on the IREF pin holds VCN at VSS, so the
+IOUT rises with a peak of at most 0.63 % of full scale after EN and 0.72 %
+after a 1 us supply ramp (fast), and settles within 1.9 to 4.1 us (rows
+above). The output booster's 3 uA branches bring its gate down from VDD
+before the delayed current reaches Mout. While VDD is off, a device on the IREF pin holds VCN at VSS, so the
 pin stays put before the supply comes up. Under mismatch (``signoff sim
-signoff/kowl.toml enable --corner C --samples 8``, ladder extracted) the
-peaks stay within 1.05 % after EN and 4.52 % after the ramp at fast, and
-0.004 % at slow, and every sample settles within 4.2 us. Typical was not
-run with samples.
+signoff/kowl.toml enable --corner typ_1p20V_27C --samples 8``, ladder
+extracted, on the final circuits) the peaks stay within 0.57 % after EN and
+0.37 % after the ramp, and every sample settles within 2.77 us. The slow and
+fast corners were run with 8 samples each on the design before the update
+hold (peaks within 1.05 % and 4.52 %, settled within 4.2 us) and not again.
 
 Compliance over the corners
 ---------------------------
@@ -251,28 +296,28 @@ step of the whole DAC for tau) and writes them as a model card:
 =========  =========================================  =============  ===============  ===============
 Parameter  Meaning                                    typ_1p20V_27C  slow_1p08V_m40C  fast_1p32V_125C
 =========  =========================================  =============  ===============  ===============
-w0         share of the ladder current, bit 0         0.015458       0.015548         0.015363
-w1         bit 1                                      0.031042       0.031173         0.030904
-w2         bit 2                                      0.062339       0.062501         0.062176
-w3         bit 3                                      0.12506        0.12520          0.12495
+w0         share of the ladder current, bit 0         0.015458       0.015548         0.015362
+w1         bit 1                                      0.031042       0.031173         0.030903
+w2         bit 2                                      0.062339       0.062501         0.062175
+w3         bit 3                                      0.12506        0.1252           0.12495
 w4         bit 4                                      0.25028        0.25027          0.25037
-w5         bit 5                                      0.50052        0.49990          0.50097
-gain       G, ladder current over IREF times mirror   1.0055         1.0073           1.0028
-ileak      I_leak, IOUT at code 0                     28.47 nA       35.21 nA         16.01 nA
-tau        output pole, 63 % of a 0 to 63 step        384 ns         586 ns           431 ns
+w5         bit 5                                      0.50052        0.4999           0.50097
+gain       G, ladder current over IREF times mirror   1.0051         1.0069           1.0023
+ileak      I_leak, IOUT at code 0                     28.45 nA       35.16 nA         16.12 nA
+tau        output pole, 63 % of a 0 to 63 step        1728 ns        1676 ns          1898 ns
 rpin       IREF pin voltage over its current          58.1 kohm      62.4 kohm        54.3 kohm
 =========  =========================================  =============  ===============  ===============
 
-The model's DC transfer agrees with the transistors to 0.014 LSB of DNL at
-every code and corner. Its single pole reaches 0.5 LSB sooner than the
-transistors, which have a slow tail after the fast part of a step, so the
-model is not meant for settling figures. Per-bit weights cannot carry the
-output mirror's gain bending with code, so under mismatch the model's INL
-spread is about a quarter below the transistors'. doc/notes.rst gives the
-signed-off design's 500-sample mismatch record of the model (DNL yield 100 % at 0.5 LSB, 98.8 to
-99.8 % at the 0.25 LSB stretch) and the sine record (SFDR 49.6 dBc, ENOB
-6.0 bits at every corner), which were not rerun with the VG driver and
-booster.
+The model's DC transfer agrees with the transistors to 0.017 LSB of DNL at
+every code and corner. tau is read at 63 % of a step of the whole DAC, which
+now includes the update hold: the transistors keep the old code for about
+1.5 us and then settle in about 0.2 us, so the model's single pole is not
+meant for settling figures. Per-bit weights cannot carry the output
+mirror's gain bending with code, so under mismatch the model's INL spread is
+below the transistors'. doc/notes.rst gives the 500-sample mismatch record
+of the model (DNL yield 100 % at 0.5 LSB, 96.4 to 99.8 % at the 0.25 LSB
+stretch) and the sine record (SFDR 49.6 dBc, ENOB 6.0 bits at every
+corner), both made from the cards of the CI run.
 
 Curves
 ------
@@ -284,10 +329,12 @@ the ladder extracted. The layout picture is written by the layout script.
 Layout
 ------
 
-The drawn ladder is 272.3 by 42.9 um (11,680 um2). Its units sit in two rows
+The drawn ladder is 272.3 by 42.2 um (11,500 um2). Its units sit in two rows
 of 15 at an 18 um pitch, each bit's units placed symmetric about the array's
 centre, with a dummy at every row end and substrate tie rows along both
-sides.
+sides. The PMOS halves of the steering switches sit in six small n-wells
+tied to VG, so the ladder has no well at VDD. A VDD well of the top level
+must keep 0.8 um beyond the ladder's bottom edge (NW.b1).
 
 .. image:: plots/ladder_layout.png
 

@@ -370,3 +370,109 @@ stands. Cases that belong to the drawn blocks or to the 8-bit mode say so.
      - Own row sweep_fallbacks (0 at every corner), and the main job's
        time before and after in the README. kowl8's first cut is timed
        with the 8-bit mode (later work).
+
+Review of the shared upgrades and the plan's fourth round
+=========================================================
+
+The design with the VG driver, the boosted output and the code staircase
+was run from a fresh clone and its waveforms read (RU-1 to RU-6), and the
+plan of the output filter was read by hand calculation (DR-19 to DR-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RU-1
+     - The one-LSB carries put spikes of 4 to 10 LSB, 20 to 100 ns wide,
+       on IOUT, because Mout's gate was MI.
+     - blocks the detector's use
+     - An update hold. A one-shot started by any edge of D[5:0] opens a
+       switch between MI and the filter for about 1.5 us, so Mout's gate
+       sits on its capacitance while the steering pairs spike on MI, and
+       closes it over about 0.3 us. The booster's reference is held with
+       it.
+     - Own rows glitch_31_32, glitch_32_31, glitch_63_32, glitch_32_63,
+       glitch_0_63 and glitch_63_0 (carries bench, 2 LSB, every corner),
+       and the planted fault hold_capacitor_typo.
+   * - RU-2
+     - A 240 mV, 10 ns supply edge moved IOUT by up to 6 LSB, mostly
+       through the 40 fF from XO to VSS.
+     - blocks the detector's use
+     - Xcxo is gone, and Mout's gate is fed through a filter whose every
+       capacitance goes to VDD (DR-20).
+     - Own rows droop_63_down, droop_63_up, droop_32_down and droop_32_up
+       (droop bench in CI, 2 LSB, every corner).
+   * - RU-3
+     - The model's mismatch and sine records and the enable bench under
+       mismatch described the earlier design.
+     - minor
+     - Rerun on the circuits with the hold and filter.
+     - The records in doc/notes.rst, made from the CI run's cards.
+   * - RU-4
+     - Enable and ramp settling had 0.9 to 1.6 us of margin at slow, and
+       a filter adds its time constant to every settling row.
+     - erodes the enable and ramp rows
+     - The filter is short (0.11 to 0.19 us), and EN and the ramp start
+       without a hold. The first cut still overshot by 12.7 % at slow,
+       because the booster slewed GB from VDD too slowly; its branches
+       now carry 3 uA.
+     - Own rows enable_peak, enable_settle, ramp_peak and ramp_settle,
+       and filter_time_constant (0.1 to 0.2 us at every corner).
+   * - RU-5
+     - A 40 fF change decided whether the carries bench found its
+       operating point at slow.
+     - blocks every bench
+     - Gmin stepping pulled the steering gates low, where their
+       transmission gates barely conduct, and the loop through LIFT and
+       the VG driver then snapped. The switch PMOS wells sit on VG, and
+       the hold's timing node rests at VSS, where gmin stepping pulls it.
+     - Own rows first_point_fallbacks (every corner and at-point) and
+       first_point_fallbacks_mismatch (30 samples), and the scratch scans
+       in doc/notes.rst.
+   * - RU-6
+     - The staircase cost 1.2 s of CPU a code against 0.35 s.
+     - blocks kowl8's CI time
+     - Not met. The hold and filter raised it to about 2.2 to 2.6 s a
+       code, and a larger step limit stopped runs at a buffer node. The
+       8-bit mode must plan its CI with this figure.
+     - The CPU a code in doc/notes.rst and CI's time in the README.
+   * - DR-19
+     - A filter long enough for the carry spike fails start-up at slow.
+     - blocks the enable and ramp rows
+     - The carry spike is held out by the update hold, and the filter is
+       kept short for the supply edge.
+     - As RU-1 and RU-4.
+   * - DR-20
+     - The filtered node's capacitance to VSS brings the droop back.
+     - blocks the droop rows
+     - Mout's gate, a 1 pF MIM with its bottom plate on VDD, the rppd
+       body and the route load are on VDD. The switch sits on MI's side
+       of the resistor, because its PMOS channel coupled the node to
+       TRACKB at VSS and doubled the droop (design notes, failure 32).
+     - The droop rows. The drawn mirror must show them again.
+   * - DR-21
+     - kowl8's LSB is a quarter of kowl's in amperes.
+     - blocks kowl8's dynamic rows
+     - The hold serves both modes, and the filter's time constant is set
+       with kowl8's settling in view.
+     - Later work: the 8-bit mode (pending kowl8).
+   * - DR-22
+     - Behind a filter or a hold the staircase stops reading DC.
+     - blocks linearity and model agreement
+     - Each code is held 3.2 us and read 50 ns before the next edge. On
+       the first hold this read each code within 3.7e-4 LSB of its own
+       operating point at the three corners. On the final circuits it
+       misses by up to 8.9e-3 LSB (fast, code 60), and the DNL rows read
+       within 0.005 LSB of the DC deck's. Open.
+     - ``make staircase-check`` (benches/blocks/linearity_dc.sp,
+       design/staircase_check.py), not part of CI.
+   * - DR-23
+     - A MOS resistor or rhigh can't hold the filter's time constant.
+     - blocks the filter
+     - 60 kohm of rppd.
+     - Own row filter_time_constant.

@@ -86,7 +86,9 @@ for a unit 10% wider.
   width is set by a drop under 0.5 mV along the array, not by current
   density. The steering gates are reached through Metal3.
 - ``signoff run signoff/kowl_ladder.toml``: area 11,680 um2 (272.3 by
-  42.9 um), DRC zero errors, LVS matched, 773 fF of extracted wiring (VG
+  42.9 um) as first drawn, 11,500 um2 (272.3 by 42.2 um) since the switch
+  wells moved to VG, DRC zero errors, LVS matched, 773 fF of extracted
+  wiring as first drawn, 742 fF now with about 290 fF on VG (VG
   306 fF, IOUTL 26, DUMPL 42, LIFT 4, internal nodes 10 to 51 fF, against
   the first cut's estimate of 120 fF on VG and 60 fF on the others). On the
   extracted ladder alone, outputs at 0.45 V, ladder_dnl is 0.082 LSB at
@@ -226,13 +228,14 @@ Records of the model
 --------------------
 
 Both records take the cards kowl_fit.mod that the model bench writes into
-each corner's run folder. The figures below used the cards of the run above
-and, for the DAC's spread, the 30-sample folders of the clean-clone CI run:
+each corner's run folder, and, for the DAC's spread, the 30-sample folders
+of the linearity row. The figures below come from the clean-clone CI run
+of the design with the update hold and filter:
 
 ::
 
-    make model-mismatch MODEL_PARAMS=<model run>/spec/model MISMATCH_RUNS=<CI run>/spec/linearity
-    make model-sine MODEL_PARAMS=<model run>/spec/model
+    make model-mismatch MODEL_PARAMS=<CI run>/spec/model MISMATCH_RUNS=<CI run>/spec/linearity
+    make model-sine MODEL_PARAMS=<CI run>/spec/model
 
 500-sample mismatch run at typical (model figures, ``model/model_mismatch.py``,
 seed 1). Each sample draws the six weights about the typical card, once with
@@ -243,24 +246,31 @@ weights fitted to the 30 transistor samples.
 ==================================  =========  =======
 Figure                              Predictor  DAC run
 ==================================  =========  =======
-Sigma DNL, MSB step, LSB            0.081      0.074
-3 sigma DNL, LSB                    0.242      0.223
-Worst DNL of 500, LSB               0.314      0.326
+Sigma DNL, MSB step, LSB            0.081      0.114
+3 sigma DNL, LSB                    0.242      0.342
+Worst DNL of 500, LSB               0.314      0.486
 DNL yield at 0.5 LSB                100 %      100 %
-Stretch yield at 0.25 LSB           99.8 %     98.8 %
-Sigma INL, worst code, LSB          0.040      0.041
-Worst INL of 500, LSB               0.157      0.174
+Stretch yield at 0.25 LSB           99.8 %     96.4 %
+Sigma INL, worst code, LSB          0.040      0.057
+Worst INL of 500, LSB               0.157      0.250
 INL yield at 0.75 LSB               100 %      100 %
-30-sample run within 0.25 LSB DNL   94.2 %     69.6 %
+30-sample run within 0.25 LSB DNL   94.2 %     33.3 %
 ==================================  =========  =======
 
-The weight sigmas of the two sources agree within about 10 % on the upper
-bits, and the transistor run is 5 to 15 % higher on the lower ones (each
-sigma from 30 samples is uncertain by about 13 %). The limits hold with a
-wide margin. The stretch is marginal for a whole 30-sample run: about one
-draw in three misses it with the transistors' spread, and CI's own draw met
-it by 0.008 LSB. The model's INL sigma (0.041 LSB) is below the transistors'
-(0.054 LSB) because the mirror's bending is not in per-bit weights.
+This draw of the 30 transistor samples has an MSB weight sigma of 0.178 %
+against the predictor's 0.126 % (0.112 LSB of DNL sigma at the MSB step
+against 0.084), where the earlier design's CI draw had 0.074 LSB and the
+seed-7 draw 0.109 LSB. Each sigma from 30 samples is uncertain by about
+13 %, so this draw sits high rather than showing a new error source, but
+it was not traced further. The limits keep their margin, and the stretch
+row is now missed in CI's draw (0.299 LSB), as the model predicts for two
+draws in three with this spread.
+
+The earlier design's record, for comparison: DAC run sigma DNL 0.074 LSB,
+stretch yield 98.8 %, 30-sample stretch 69.6 %.
+
+The model's INL sigma (0.057 LSB) is below the transistors' (0.068 LSB),
+because the mirror's bending is not in per-bit weights.
 
 Sine record as in section 4.2 of "Design and Linearity Analysis of a M-2M DAC
 for Very Low Supply Voltage" (model figures, ``model/model_sine.py``): an
@@ -270,9 +280,9 @@ through 1 us edges, IOUT sampled 1 us before each edge.
 =================  ========  =========  =======  =========
 Corner             SFDR dBc  SINAD dB   THD dBc  ENOB bits
 =================  ========  =========  =======  =========
-typ_1p20V_27C      49.62     38.04      -53.21   6.03
+typ_1p20V_27C      49.61     38.04      -53.21   6.03
 slow_1p08V_m40C    49.59     38.02      -53.07   6.02
-fast_1p32V_125C    49.62     38.04      -53.06   6.03
+fast_1p32V_125C    49.62     38.04      -53.08   6.03
 Ideal weights      49.61     38.02      -53.11   6.02
 =================  ========  =========  =======  =========
 
@@ -283,8 +293,9 @@ DAC (5.7 bits for the low-threshold one). Its 7 bits follow from that 44 dB
 as (SFDR - 1.76)/6.02; the same reading of our 49.6 dB gives 7.9 bits, while
 ENOB from SINAD cannot pass 6.02 bits for a 6-bit code. This test is
 insensitive to DNL at the limit: a card with 0.5 LSB of DNL at the MSB step
-keeps SFDR at 49.6 dBc and lowers SINAD to 37.45 dB (ENOB 5.93). No spectrum
-plot was written, because matplotlib was not installed when it ran.
+keeps SFDR at 49.6 dBc and lowers SINAD to 37.45 dB (ENOB 5.93). The cards
+of the design with the update hold give the same record as the earlier
+design's within 0.02 dB, because the hold and filter act only between codes.
 
 Planted faults
 --------------
@@ -301,6 +312,7 @@ logic_bit0_swapped       spec:function_typical  1.49 LSB at typical
 bit4_series_wide         spec:dnl               1.56 to 1.85 LSB at all 12 points
 bit4_series_wide_model   spec:model_dnl         model DNL 1.55 to 1.84 LSB at the 3 corners
 ladder_drain_off_strap   lvs (kowl_ladder)      IOUTL lacks one drain, one net unmatched
+hold_capacitor_typo      spec:glitch_32_31      HOLD_FAULT
 =======================  =====================  ============================================
 
 Crossings
@@ -462,8 +474,8 @@ Step             Excursion, LSB          VG dip, mV              Settling, us
 
 The dip falls six- to fourteen-fold, from the reservoir's share of the
 steering charge and from the OTA's 24 uA. glitch_63_32 and glitch_63_0 are
-met at every corner. The one-LSB carries keep most of their glitch, which
-comes from the steering pairs (failure 14).
+met at every corner. The one-LSB carries kept most of their glitch, which
+comes from the steering pairs (failure 14), until the update hold.
 
 Attempts, each a scratch copy of the stability deck at slow and fast
 (margin of the bus as drawn, unity gain with 184 pF added):
@@ -605,6 +617,109 @@ ss, 1.32 V, -40 C              74.1         0.0016            41.5
 =============================  ===========  ================  ==============
 
 Margin and gain are the least of codes 0, 1 and 63 on the booster bench.
+
+Update hold and output filter
+-----------------------------
+
+The one-LSB carries put a spike of 4 to 10 LSB, 20 to 100 ns wide, on MI
+(failure 14), and a 240 mV, 10 ns supply edge moved IOUT by up to 6 LSB,
+mostly through the 40 fF from XO to VSS. Both now stop at Mout's gate.
+
+- Output filter. Mout's gate MG is fed from MI through a 60 kohm rppd
+  (Xrf), with 1 pF of MIM beside Mout's own gate. Every capacitance of MG
+  goes to VDD (Mout's gate, the MIM's bottom plate, Xrf's body, the route
+  load), so MG keeps Mout's VSG through a supply edge. Xcxo is gone.
+- Update hold. Any edge of D[5:0] starts a one-shot in kowl_logic (one
+  edge detector a bit, each a delayed copy and two PMOS stacks that charge
+  HL while D and its copy differ). HL runs down through a third of a VBN
+  unit current, and while it is above the inverter's threshold TRACK and
+  TRACKB open a transmission gate between MI and Xrf. MG then sits on its
+  capacitance while the ladder switches. The gate closes again over about
+  0.3 us through current-limited drivers, so MG joins MI through the
+  filter. Half-width dummies on MR take back the switch's channel charge.
+- The booster's reference XIH is held by the same lines. XI moves by up to
+  0.1 V between codes 0 and 63, and with XO following it a held Mout
+  changed its current by 5 % through its drain (failure 30).
+- The booster's branches carry 3 uA instead of 1 uA, so GB slews down
+  before IOUT rises at enable (failure 36).
+- The steering switches' PMOS wells sit on VG instead of VDD (operating
+  point, below).
+
+Figures of the noise bench in the clean-clone CI run (schematic blocks,
+ladder extracted). The datasheet gives the carries and droop rows at every
+corner.
+
+======================================  =============  ===============  ===============
+Figure                                  typ_1p20V_27C  slow_1p08V_m40C  fast_1p32V_125C
+======================================  =============  ===============  ===============
+Filter time constant, us                0.130          0.189            0.111
+Output noise 1 kHz to 10 MHz, LSB rms   0.069          0.072            0.068
+Output noise, nA rms                    10.8           11.3             10.6
+======================================  =============  ===============  ===============
+
+The noise is that of the whole DAC at code 63 (``.noise``, its devices and
+resistors, IREF's 20 Mohm source included), read at IOUT into the detector
+load. The filter adds no flicker noise, because no DC flows in Xrf.
+
+Operating point (RU-5)
+   The 40 fF case of the review was taken apart on the committed design
+   with scratch copies of the carries deck at slow. Scanning the end value
+   of gmin stepping (``.option gshunt``) showed every node move smoothly
+   down to 5.6e-8 S and then jump at once: the steering gates from 0.35 to
+   0.59 V, VG, LIFT, GC, MI, XO and GB with them. A steering gate draws no
+   DC current, and its only DC path to VG is a transmission gate whose NMOS
+   half is below threshold at slow (VGS 0.46 V) and whose PMOS half, with
+   its well on VDD, sits near threshold (VSG 0.62 V). Gmin stepping pulls
+   the gates low, and the loop from the ladder current through LIFT and the
+   replica to the VG driver then snaps. Holding LIFT, VG, GB, XO or MI
+   removed the jump, holding GC made it worse, and Xcxo (no DC effect)
+   only moved the solver's path. With the PMOS wells on VG there is no
+   body effect on that half, the scan is smooth, and 16 stress runs of the
+   operating point (8 solver settings, with and without Xcxo) all converged
+   by dynamic gmin alone (5 of 16 fell past it before). The drawn ladder
+   was changed to match: each switch block's well tie runs to the VG track,
+   the VDD track of the switch row is gone, and the block is 272.3 by
+   42.2 um (11,500 um2). DRC, LVS and kowl_ladder's row pass.
+
+   The update hold brought the same kind of fault with it (failure 33). A
+   scratch script ran the operating point alone (``op``, the benches'
+   circuits, no solver option beyond the configuration's) of the droop,
+   carries, current, linearity (15 points), settling and noise decks at
+   the three corners, 30 runs in all: 1 of 30 fell back to source stepping
+   at the signed-off design, 11 of 30 with the first hold, 0 of 30 with
+   the hold as built. The script was not committed. The own rows
+   first_point_fallbacks and first_point_fallbacks_mismatch hold the
+   linearity staircase's first point at every point and sample of CI.
+
+Staircase (DR-22, RU-6)
+   benches/blocks/linearity_dc.sp finds each code's operating point on its
+   own, and ``make staircase-check`` compares it with the staircase. With
+   the 3 us holds the staircase missed by 2.57e-3 LSB at slow (code 48),
+   so the hold grew to 3.2 us and the read sits 50 ns before the next
+   edge: 2.0e-5, 3.7e-4 and 1.5e-4 LSB at typical, slow and fast (worst
+   codes 32, 48 and 2), on the hold with the sink gated from VDD and
+   1 ns edges. The final circuits (sink from VBN, hold about 1.5 us,
+   switch wells on VG) miss the check: ``make staircase-check JOBS=2``
+   gives 4.75e-3, 3.58e-3 and 8.9e-3 LSB (codes 32, 32 and 60), and the
+   DNL of the DC deck is 0.0545, 0.0399 and 0.0975 LSB against the
+   staircase's 0.0507, 0.0435 and 0.0925. So the linearity rows read
+   within 0.005 LSB of DC, not within 1e-3. A longer hold a code was not
+   tried, because it lengthens every staircase run and CI is already over
+   its time aim (README). This stays open.
+
+   The CPU a code (ngspice user time, one thread) went from 1.71 s to
+   1.92 s at slow, and is 2.15 and 2.24 s at typical and fast, far from
+   the 0.35 s aim. About 77 time steps a code fall in the 50 ns after an
+   edge and 74 in the next microsecond, and only about 90 are set by the
+   25 ns step limit. With 1 ns edges on the bits the run at typical,
+   27 C, 1.08 V stopped with a time step too small at a code edge, and
+   step limits of 100 and 200 ns stopped other runs at the EN buffer's or
+   the IREF source's node, so the bits take 5 ns edges at a 25 ns limit.
+   All 15 points of the DNL row then ran through, with 2455 s of CPU for
+   the 15 runs (2.6 s a code, eight runs sharing the machine). Most of
+   the cost falls at and just after each code edge, where the update hold
+   switches, not where the step limit sets the step, so the 8-bit mode's
+   256 codes need another way to the DC points before its CI can fit.
 
 Design failures
 ---------------
@@ -823,9 +938,9 @@ Design failures
       for the turning-on gate: 6.23 and 2.48 LSB at typical, but the slow
       corner found no operating point, so it was dropped.
 
-    The rows glitch_32_31 and glitch_31_32 stay unmet. Meeting them needs
-    a change in the ladder's steering switches, for example the two gates
-    of a pair driven as a differential pair around VG.
+    The spike is still there on MI. The update hold keeps it off IOUT
+    (section Update hold and output filter), and glitch_32_31 and
+    glitch_31_32 are met with it.
 
 15. The Tian probe of the VG driver read positive feedback (loop gain -3 at
     1 Hz). Cause: the first cut opened the loop between the bus and the bias
@@ -998,14 +1113,81 @@ Design failures
     layout builds started together then both ran through, with the same
     geometry as before.
 
+30. The first hold moved IOUT by 3.18 LSB during the step from 63 to 0
+    (typical, carries bench). Cause: with Mout's gate held, the booster
+    still moved XO with XI, which falls by about 0.1 V at low current, and
+    Mout sits only 0.16 V from triode, so its current rose by 5 % through
+    its drain. Fix: the booster's reference XIH is held with MG. The step
+    then moved by 0.05 LSB.
+
+31. Each hold started with a step of about 0.4 LSB (typical, 31 to 32,
+    waveform of a scratch run). Cause: the switch's channel charge, mostly
+    the PMOS half's, left on the held node when the switch opened. Fix:
+    half-width dummies driven by the opposite line.
+
+32. The droop bench moved IOUT by 1.95 LSB at code 63 (typical; 1.96 slow,
+    1.88 fast) with the switch between Xrf and MG. Cause: the switch's PMOS
+    channel couples MG to TRACKB, which stays at VSS through a supply
+    edge. With the switch shorted a scratch copy gave 1.08 LSB, and with
+    2 pF on MG also 1.08 LSB. Fix: the switch sits on MI's side of Xrf,
+    and MG has 1 pF of MIM to VDD. Then 0.79 LSB at typical.
+
+33. With the first hold 11 of 30 bench operating points fell back to source
+    stepping, and the droop bench found none at typical. Cause: the
+    one-shot's timing node rested at VDD through a 0.13 uA pull-up, so
+    gmin stepping held it low, opened the switch and left MG and XIH
+    floating until it flipped late in the stepping. The logic's earlier
+    notes had met the same trap. Fix: the timing node HL rests at VSS and
+    the edges charge it. 0 of 30 then fell back.
+
+34. At fast, 125 C, IOUT took tens of microseconds to follow a code.
+    Cause: the twelve PMOS stacks of the edge detectors leaked into HL
+    against the 0.15 uA sink, HL sat at 0.48 V, and TRACKB stayed high, so
+    the switch stayed nearly open. Fix: the stacks are 1/0.5 um, and the
+    sink and HL's capacitor grew to 0.3 uA and 0.7 pF.
+
+35. The filter's time constant was 0.235 us at slow with 70 kohm (0.153 at
+    typical, over the 0.2 us aim). Cause: rppd's 1.2 times and the switch's
+    PMOS half near threshold with MI 0.55 V above VSS. Fix: 60 kohm and a
+    3 um PMOS half: 0.130, 0.188 and 0.112 us.
+
+36. Enable and ramp overshot by 12.7 and 12.6 % of full scale at slow, and
+    settled in 4.03 and 4.72 us. Cause: GB starts at VDD, and with 1 uA
+    branches the booster took 0.8 us to slew it down. Meanwhile Mout,
+    behind the filter, charged XO to VDD, and Xcf and XO's charge left
+    through Moutc once it opened. Without the filter resistor a scratch
+    copy still overshot by 3.8 %, and a longer or lighter filter made it
+    worse (17 to 25 %). Fix: 3 uA booster branches (no overshoot in the
+    scratch enable run). 2 uA left 1.7 %.
+
+37. The linearity staircase read DNL 0.407 LSB at slow, 125 C, 1.08 V
+    (0.095 before the hold). Cause: the one-shot's sink was gated from
+    VDD, so its current fell with temperature and the hold ran past the
+    read at the carries. Fix: the sink is a third of a VBN unit current,
+    which IREF sets. Then 0.071 LSB there.
+
+38. The planted fault first chosen, the hold's trigger from D5 removed, was
+    not caught: with it glitch_31_32 read 0.18 LSB and a step of D5 alone
+    (63 to 31, added to a scratch carries bench) 5.5e-5 LSB, at typical.
+    Cause: every carry that moves D5 moves the lower bits too, whose own
+    edges start the same hold, and a pair that flips alone does not spike.
+    Fix: the planted fault is a slip that the rows can see, the hold's
+    capacitor drawn 2.16 um square instead of 21.6 um.
+
 Open points
 -----------
 
-- The one-LSB carries keep their glitch with the VG driver: 6.25, 3.72 and
-  6.37 LSB at 32 to 31 and 4.18, 10.22 and 1.29 LSB at 31 to 32 (typical,
-  slow, fast, carries bench), with VG dips of 4.8 to 10.0 mV. It comes from
-  the steering pairs (failure 14), so glitch_32_31 and glitch_31_32 stay
-  pending.
+- The linearity staircase reads each code within 0.005 LSB of its own
+  operating point on the final circuits, not within 1e-3 LSB (Staircase,
+  above), and costs about 2.2 to 2.6 s of CPU a code against 0.35 s. CI
+  is over its 30-minute aim because of it (README).
+
+- CI's draw of 30 mismatch samples misses the DNL stretch (0.299 LSB
+  against 0.25 at the MSB step). The draw's MSB weight sigma is 0.178 %
+  against the predictor's 0.126 %, which was not traced further.
+
+- The enable and ramp settling at slow are 3.43 and 4.11 us, 0.04 and
+  0.03 us longer than before the update hold, within the 5 us rows.
 
 - A DC sweep of the codes still falls back to gmin stepping at every
   point, which is why the benches now hold the codes in a staircase

@@ -157,11 +157,11 @@ def plot_hold(run, out, before=None):
         inside = (time > 4.8e-6) & (time < 6e-6)
         lsb = values[time < 5e-6, 0][-1] / 63
         right.plot((time[inside] - 5e-6) * 1e6, values[inside, 0] / lsb, color=color, linewidth=1.0, label=label)
-    left.set_ylim(29, 35)
+    left.set_ylim(24, 36)
     left.set_xlabel("time from the code edge (us)")
     left.set_ylabel("IOUT (LSB)")
     left.set_title("Code 31 to 32, typical")
-    right.set_ylim(57, 66)
+    right.set_ylim(55, 69)
     right.set_xlabel("time from the supply edge (us)")
     right.set_title("VDD 1.32 to 1.08 V, code 63")
     left.legend(fontsize=7)

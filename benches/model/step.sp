@@ -13,7 +13,7 @@ Vddd vddd 0 {vdd}
 Vhigh high 0 {vdd}
 
 * CODE 0, THEN 63 FROM 0.2 US
-* The update hold keeps IOUT at code 0 for about 1.3 us after the edge, so the run lasts 6 us.
+* The update hold keeps IOUT at code 0 for about 1.5 us after the edge, so the run lasts 6 us.
 Vcode code 0 pwl(0 0 200n 0 201n {vdd})
 Xbuf0 d0 code vddd 0 sg13g2_buf_1
 Xbuf1 d1 code vddd 0 sg13g2_buf_1

@@ -10,13 +10,14 @@ are sized by the UICM mismatch equation, fitted to the kit's own Monte Carlo.
 ```
             VDD ──┬──────────────────────┬──────────────────────┐
                   │                      │                      │
-                 MPD (diode)       Min ──┴── Mout         cascoded PMOS mirror,
-                  │                      │ MI    Moutc ◄── booster (regulated cascode)
+                 MPD (diode)       Min ──┤     Mout ◄── MG    cascoded PMOS mirror,
+                  │                      │ MI ─ hold switch ─ rppd ─ MG (filter)
+                  │                      │      Moutc ◄── booster (regulated cascode)
  IREF ─► bias ─ VG, LIFT           MND  MNC ◄── GC ──┐      └──► IOUT ─► detector input
    replica, VG driver (OTA)         │    │           │
-          │       D[5:0], EN ─► logic    │          OTA (folded cascode,
-          │                  │ S, SB     │           │   PMOS input)
-          └──────────────► ladder ── IOUTL ──────────┤ −
+          │   D[5:0], EN ─► logic (bit gates, update hold one-shot ─► TRACK)
+          │                  │ S, SB     │          OTA (folded cascode,
+          └──────────────► ladder ── IOUTL ──────────┤ −     PMOS input)
                           (M-2M, 6 bits) DUMPL ──────┘ +
 ```
 
@@ -28,8 +29,12 @@ take, across a resistor from the IREF pin to VG, and drives the VG bus with
 up to 24 uA, so the bus recovers quickly after the steering gates take their
 charge. The cascode and OTA biases come from VG. A booster holds the output
 pair's drain at the input pair's, which multiplies the output resistance by
-its loop gain. EN low parks every steering pair on DUMPL and turns the bias, OTA and
-mirror off.
+its loop gain. Mout's gate MG follows MI through a 60 kohm filter whose
+capacitance all goes to VDD, so a supply edge leaves Mout's VSG in place. Any
+edge of D starts a one-shot that opens a switch between MI and the filter for
+about 1.5 us, so the spikes that the steering pairs put on MI at a carry never
+reach IOUT. EN low parks every steering pair on DUMPL and turns the bias, OTA
+and mirror off.
 
 ## Results
 
@@ -44,45 +49,38 @@ with its corner and the run that made it.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| DNL, every code, -40 and 125 C, 1.08 and 1.32 V | 0.5 LSB | 0.097 LSB | fast, 125 C, 1.32 V |
-| DNL, worst of 30 mismatch samples | 0.5 LSB (stretch 0.25) | 0.173 LSB | typical |
-| INL, worst of 30 mismatch samples | 0.75 LSB | 0.183 LSB | typical |
-| Full-scale gain error against 63/64 of IREF | 3 % | 1.00 % | slow |
-| Full-scale change, 1.08 to 1.32 V | 1 LSB | 0.100 LSB | fast |
-| Compliance at code 63, 0.3 V to VDD - 0.3 V | 0.25 LSB | 0.0020 LSB | slow, 1.08 V, -40 C |
-| The same at every corner (own row) | 0.25 LSB | 0.0098 LSB (0.039 LSB of 8 bits) | fast |
-| Supply current, IREF excluded | 70 uA | 54.3 uA | typical, code 63 |
-| Settling, code 0 to 63, to 0.5 LSB | 5 us | 0.95 us | slow |
-| Settling of the carries 63-32, 32-31, 31-32 (own rows) | 5 us | 0.81 us | slow |
-| Glitch beyond the step, 63 to 32 and 63 to 0 (own rows) | 2 LSB | 0.96 LSB | fast |
-| Glitch beyond the step, 32 to 31 (own row, not met) | 2 LSB | 6.37 LSB | fast |
-| Glitch beyond the step, 31 to 32 (own row, not met) | 2 LSB | 10.2 LSB | slow |
-| Enable and supply-ramp overshoot (own rows) | 10 % | 3.77 % | fast |
-| Enable and supply-ramp settling (own rows) | 5 us | 4.08 us | slow |
+| DNL, every code, -40 and 125 C, 1.08 and 1.32 V | 0.5 LSB | 0.093 LSB | slow, 125 C, 1.32 V |
+| DNL, worst of 30 mismatch samples | 0.5 LSB (stretch 0.25, not met) | 0.299 LSB | typical |
+| INL, worst of 30 mismatch samples | 0.75 LSB | 0.216 LSB | typical |
+| Full-scale gain error against 63/64 of IREF | 3 % | 0.96 % | slow |
+| Full-scale change, 1.08 to 1.32 V | 1 LSB | 0.104 LSB | fast |
+| Compliance at code 63, 0.3 V to VDD - 0.3 V | 0.25 LSB | 0.0019 LSB | slow, 1.08 V, -40 C |
+| The same at every corner (own row) | 0.25 LSB | 0.0097 LSB | fast |
+| Supply current, IREF excluded | 70 uA | 60.4 uA | typical, code 63 |
+| Settling, code 0 to 63, to 0.5 LSB, update hold included | 5 us | 2.49 us | slow |
+| Settling of the carries 63-32, 32-31, 31-32 (own rows) | 5 us | 1.93 us | fast |
+| Glitch beyond the step at 31-32, 32-31, 63-32, 32-63, 63-0, 0-63 (own rows) | 2 LSB | 1.05 LSB | slow, 63 to 32 |
+| IOUT through a 240 mV, 10 ns supply edge, codes 32 and 63, both ways (own rows) | 2 LSB | 1.00 LSB | slow, code 63, falling |
+| Filter time constant (own row) | 0.1 to 0.2 us | 0.111 to 0.189 us | fast, slow |
+| Enable and supply-ramp overshoot (own rows) | 10 % | 0.72 % | fast |
+| Enable and supply-ramp settling (own rows) | 5 us | 4.11 us | slow |
 | Phase margin of the output loop | 55 deg min | 76.3 deg | fast |
-| Phase margin of the VG driver, bus as drawn and 184 pF added (own rows) | 55 deg min | 59.2 deg, 79.2 deg | slow |
-| Phase margin of the output booster (own row) | 55 deg min | 73.9 deg | typical |
-| Fallbacks of the linearity staircase past its first point (own row) | 0 | 0 | every point |
+| Phase margin of the VG driver, bus as drawn and 184 pF added (own rows) | 55 deg min | 58.3 deg, 78.8 deg | slow |
+| Phase margin of the output booster (own row) | 55 deg min | 74.1 deg | fast |
+| Staircase fallbacks past its first point, and at its first point (own rows) | 0 | 0 | every point and sample |
 | Code walk with enable, typical | 0.5 LSB | 0.181 LSB | typical |
 | Code walk with enable, every corner | 0.75 LSB | 0.224 LSB | slow |
 | IOUTL to DUMPL | 5 mV | 0.15 mV | fast |
 | Ladder alone, extracted, every code (kowl_ladder.toml) | 0.5 LSB | 0.188 LSB | slow |
-| Model DNL against the transistors | 0.1 LSB | 0.014 LSB | fast |
+| Model DNL against the transistors | 0.1 LSB | 0.017 LSB | slow |
 | Model DNL, own row | 0.5 LSB | 0.101 LSB | fast |
-| Model against the transistors, 5 mismatch samples (own row) | 0.1 LSB | 0.041 LSB | typical |
+| Model against the transistors, 5 mismatch samples (own row) | 0.1 LSB | 0.049 LSB | typical |
 
-kowl.toml ends SIGNOFF OPEN: every row is met except the two one-LSB glitch
-rows, which stay on signoff/pending with their best figures. At those
-carries both devices of a steering pair conduct for a moment, which moves
-the ladder's division; eight timings of the steering edges were tried
-(doc/notes.rst, design failure 14), and the cure needs a change in the
-ladder's switches. Each code step moves VG by 4 to 10 mV.
+KOWL_VERDICT
 
-The drawn ladder is 272.3 by 42.9 um (11,680 um2), DRC clean and LVS matched;
-its picture is doc/plots/ladder_layout.png. A 10 ns supply step between 1.32
-and 1.08 V moves IOUT by at most 6.0 LSB, recovered within 0.08 us (droop
-bench, run apart from CI). doc/notes.rst
-records the layout, the mismatch comparison, the crossings run and each
+The drawn ladder is 272.3 by 42.2 um (11,500 um2), DRC clean and LVS matched;
+its picture is doc/plots/ladder_layout.png. The switch PMOS wells sit on VG.
+doc/notes.rst records the layout, the mismatch comparison, the crossings run and each
 design failure; doc/design_review.rst keeps the review cases and their runs.
 The Verilog-A model (model/kowl.va) is fitted at each corner from block runs
 by the model bench; doc/notes.rst keeps its 500-sample mismatch and sine
@@ -102,23 +100,15 @@ make main    # linearity bench at typical: prints dnl_lsb, inl_lsb and gain_erro
 the Python tests, and runs `signoff run` on every configuration in signoff/.
 `.ci/run` installs python3-venv and puts a virtual environment under build/
 first on PATH for the tests and the benches' post steps, so it runs with the
-machine's plain PATH too. A clean-clone `.ci/run` with an empty HOME and
-/usr/bin first on PATH took 18 min 5 s on 8 cores (signoff on kowl.toml
-9 min 57 s for the rows and 7 min 17 s for the four planted faults;
-kowl_ladder.toml under a minute). kowl.toml ended SIGNOFF OPEN with only the
-two glitch rows open, and kowl_ladder.toml SIGNOFF PASS. All five planted
-faults were caught. An earlier clean-clone run of the same circuits with
-the session's PATH took 20 min 23 s and gave the same figures, which are
-the ones quoted here and in the datasheet.
+machine's plain PATH too. CI_PARAGRAPH
 
 `make main` builds the netlists, the layout and the model and runs the
-linearity bench at typical, 27 C (two supply points side by side). On an
-idle machine it took 106.5 s at the signed-off design, whose DC sweep fell
-back to gmin stepping at every code, and 91.1 s now, where each code is held
-3 us in a transient staircase and no time step needs a fallback (both timed
-with `/usr/bin/time make main` after a first build, 8 cores).
+linearity bench at typical, 27 C (two supply points side by side). It took
+91.1 s on an idle machine before the update hold and was not timed again;
+each staircase run now costs about twice the CPU (doc/notes.rst, Staircase).
 
 Design runs that CI does not make are Makefile targets too: `make
+staircase-check` (each code of the staircase against its own operating point), `make
 ladder-sweep` (the ladder alone over length and inversion level), `make
 crossings` (block and loop benches at the crossings of the ranges), `make
 layout` and `make rules`, `make model-mismatch` and `make model-sine` (the

@@ -468,7 +468,8 @@ plan of the output filter was read by hand calculation (DR-19 to DR-23).
        the first hold this read each code within 3.7e-4 LSB of its own
        operating point at the three corners. On the final circuits it
        misses by up to 8.9e-3 LSB (fast, code 60), and the DNL rows read
-       within 0.005 LSB of the DC deck's. Open.
+       within 0.005 LSB of the DC deck's. A scratch run with 4.8 us holds
+       met it (5e-5 LSB at fast), at a third more CPU. Open.
      - ``make staircase-check`` (benches/blocks/linearity_dc.sp,
        design/staircase_check.py), not part of CI.
    * - DR-23

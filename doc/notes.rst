@@ -301,19 +301,25 @@ Planted faults
 --------------
 
 Each fault is a patch under tests/faults/ that signoff applies to a copy
-before it reruns the named check. In the final clean-clone CI run every one
-was caught:
+before it reruns the named check. The last clean-clone CI run, with the
+update hold and filter, gave:
 
 =======================  =====================  ============================================
 Fault                    Check                  Caught by (CI run)
 =======================  =====================  ============================================
-ota_inputs_swapped       spec:phase_margin      pm_deg -180 to 37.6 deg at typical
-logic_bit0_swapped       spec:function_typical  1.49 LSB at typical
-bit4_series_wide         spec:dnl               1.56 to 1.85 LSB at all 12 points
-bit4_series_wide_model   spec:model_dnl         model DNL 1.55 to 1.84 LSB at the 3 corners
+ota_inputs_swapped       spec:phase_margin      not caught: no operating point at typical
+logic_bit0_swapped       spec:function_typical  1.55 LSB at typical
+bit4_series_wide         spec:dnl               1.56 to 1.86 LSB at all 12 points
+bit4_series_wide_model   spec:model_dnl         model DNL 1.56 to 1.84 LSB at the 3 corners
 ladder_drain_off_strap   lvs (kowl_ladder)      IOUTL lacks one drain, one net unmatched
-hold_capacitor_typo      spec:glitch_32_31      HOLD_FAULT
+hold_capacitor_typo      spec:glitch_32_31      2.87 LSB at slow, 2 of 3 corners over
 =======================  =====================  ============================================
+
+The swapped OTA inputs printed pm_deg -180 at every code at slow and fast,
+but at typical the faulted stability bench found no operating point, so the
+row errored and signoff does not count it as caught. Before the update hold
+it was caught at every corner. It stands on signoff/pending as a listed
+miss.
 
 Crossings
 ---------
@@ -703,9 +709,13 @@ Staircase (DR-22, RU-6)
    gives 4.75e-3, 3.58e-3 and 8.9e-3 LSB (codes 32, 32 and 60), and the
    DNL of the DC deck is 0.0545, 0.0399 and 0.0975 LSB against the
    staircase's 0.0507, 0.0435 and 0.0925. So the linearity rows read
-   within 0.005 LSB of DC, not within 1e-3. A longer hold a code was not
-   tried, because it lengthens every staircase run and CI is already over
-   its time aim (README). This stays open.
+   within 0.005 LSB of DC, not within 1e-3. The miss is a slow tail after
+   the release: a scratch copy of the staircase with 4.8 us holds read
+   every code within 5e-5 LSB of the DC deck at fast and 5e-6 LSB at
+   typical (slow not run). From the two holds the tail's time constant is
+   about 0.3 us, so about 4.2 us a code should do (estimated, not run). That is a third more CPU on every
+   staircase run, with CI already over its time aim (README), so the
+   bench keeps 3.2 us and this stays open.
 
    The CPU a code (ngspice user time, one thread) went from 1.71 s to
    1.92 s at slow, and is 2.15 and 2.24 s at typical and fast, far from
@@ -1181,6 +1191,9 @@ Open points
   operating point on the final circuits, not within 1e-3 LSB (Staircase,
   above), and costs about 2.2 to 2.6 s of CPU a code against 0.35 s. CI
   is over its 30-minute aim because of it (README).
+
+- The planted fault ota_inputs_swapped is not caught any more (Planted
+  faults, above) and stands on signoff/pending.
 
 - CI's draw of 30 mismatch samples misses the DNL stretch (0.299 LSB
   against 0.25 at the MSB step). The draw's MSB weight sigma is 0.178 %

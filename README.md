@@ -76,7 +76,13 @@ with its corner and the run that made it.
 | Model DNL, own row | 0.5 LSB | 0.101 LSB | fast |
 | Model against the transistors, 5 mismatch samples (own row) | 0.1 LSB | 0.049 LSB | typical |
 
-KOWL_VERDICT
+In the clean-clone CI run every row of kowl.toml was met (spec 40 of 40).
+Four of the five planted faults were caught. The swapped OTA inputs were
+not: the faulted stability bench found no operating point at typical, so
+the row errored there instead of failing, while slow and fast printed a
+margin of -180 deg at every code. That fault is listed on signoff/pending, so
+kowl.toml ends SIGNOFF OPEN. The DNL stretch is missed in this run's draw
+(0.299 LSB, sample 26) and gates nothing.
 
 The drawn ladder is 272.3 by 42.2 um (11,500 um2), DRC clean and LVS matched;
 its picture is doc/plots/ladder_layout.png. The switch PMOS wells sit on VG.
@@ -100,7 +106,15 @@ make main    # linearity bench at typical: prints dnl_lsb, inl_lsb and gain_erro
 the Python tests, and runs `signoff run` on every configuration in signoff/.
 `.ci/run` installs python3-venv and puts a virtual environment under build/
 first on PATH for the tests and the benches' post steps, so it runs with the
-machine's plain PATH too. CI_PARAGRAPH
+machine's plain PATH too. A clean-clone `.ci/run` with an empty HOME and
+/usr/bin first on PATH took 71 min 54 s on 8 cores, far over the 30-minute
+aim: signoff on kowl.toml took 2015 s for the rows and 2260 s for the five
+planted faults. A design check ran beside it for about 15 minutes of the
+rows. The 64-code staircase costs 2.2 to 2.6 s of CPU a code (doc/notes.rst,
+Staircase), and the 15 runs of the bit-4 DNL fault ran one after another.
+That run ended SIGNOFF FAIL on kowl.toml before the fault above was listed,
+so kowl_ladder.toml did not run in it; a separate `signoff run
+signoff/kowl_ladder.toml` on the same ladder ended SIGNOFF PASS.
 
 `make main` builds the netlists, the layout and the model and runs the
 linearity bench at typical, 27 C (two supply points side by side). It took

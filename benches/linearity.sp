@@ -8,11 +8,11 @@ Vddd vddd 0 {vdd}
 
 * CODE STAIRCASE
 * Each code is read at the end of its 3.2 us hold, lead (50 ns) before the next edge. After each edge
-* the update hold keeps Mout's gate for about 1.5 us, and a code comes within 1e-3 LSB of its DC point
-* about 2.9 us after its edge at slow (make staircase-check). A DC sweep falls back to gmin stepping at
-* every code step, because Newton from one code cannot cross the logic's flip of a steering pair. The
-* bits drive the D pins directly: through kit buffers the staircase stopped with a time step too small
-* at a buffer node in most runs. A step limit of 100 or 200 ns stopped it the same way at the EN buffer,
+* the update hold keeps Mout's gate for about 1.5 us, and a slow tail leaves each code within 9e-3 LSB
+* of its own DC point at the read (make staircase-check; 4.8 us holds came within 5e-5 LSB). A DC
+* sweep falls back to gmin stepping at every code step, because Newton from one code cannot cross the
+* logic's flip of a steering pair. The bits drive the D pins directly: through kit buffers the
+* staircase stopped with a time step too small at a buffer node in most runs. A step limit of 100 or 200 ns stopped it the same way at the EN buffer,
 * so the limit stays at 25 ns. With 1 ns edges on the bits, the run at 1.08 V, 27 C stopped at a code
 * edge, where the edge detectors of the update hold switch, so the edges take 5 ns.
 .param hold=3.2u edge=5n lead=50n

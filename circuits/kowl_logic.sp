@@ -55,8 +55,8 @@ Xhbp HB HN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 Xhbn HB HN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SWITCH DRIVE
-* TRACK and TRACKB open the switch at Mout's gate at once, and close it over about 0.3 us, so the
-* held gate joins the filter gradually.
+* TRACK and TRACKB open the switch between MI and the filter at once, and close it over about 0.3 us,
+* so the held gate joins the filter gradually.
 Xtkl tkfeed VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow rise, about 0.5 uA
 Xtkp TRACK HB tkfeed VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xtkn TRACK HB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -12,9 +12,10 @@ Vddd vddd 0 {vdd}
 * of its own DC point at the read (make staircase-check; 4.8 us holds came within 5e-5 LSB). A DC
 * sweep falls back to gmin stepping at every code step, because Newton from one code cannot cross the
 * logic's flip of a steering pair. The bits drive the D pins directly: through kit buffers the
-* staircase stopped with a time step too small at a buffer node in most runs. A step limit of 100 or 200 ns stopped it the same way at the EN buffer,
-* so the limit stays at 25 ns. With 1 ns edges on the bits, the run at 1.08 V, 27 C stopped at a code
-* edge, where the edge detectors of the update hold switch, so the edges take 5 ns.
+* staircase stopped with a time step too small at a buffer node in most runs. A step limit of 100 or
+* 200 ns stopped it the same way at the EN buffer, so the limit stays at 25 ns. With 1 ns edges on the
+* bits, the run at 1.08 V, 27 C stopped at a code edge, where the edge detectors of the update hold
+* switch, so the edges take 5 ns.
 .param hold=3.2u edge=5n lead=50n
 Vd0 d0 0 pulse(0 {vdd} {hold+lead} {edge} {edge} {hold-edge} {2*hold})
 Vd1 d1 0 pulse(0 {vdd} {2*hold+lead} {edge} {edge} {2*hold-edge} {4*hold})

@@ -40,15 +40,17 @@ EN         in     VDD CMOS            high runs, low powers the DAC down
 Operating conditions
 --------------------
 
-=============================  =====================  ==========================================
+=============================  =====================  ===============================================
 Quantity                       Range                  Note
-=============================  =====================  ==========================================
+=============================  =====================  ===============================================
 Supply VDD                     1.08 to 1.32 V         sg13_lv core supply
 Temperature                    -40 to 125 C
-Reference current              10 uA                  benches use 20 Mohm and 1 pF at the source
+Reference current              10 uA                  benches use 20 Mohm and 1 pF at the source; the
+                                                      power-up rows hold with IREF flowing for 20 us
+                                                      before VDD rises
 Output voltage                 0.3 V to VDD - 0.3 V   see Compliance for the hot and fast corners
 Load                           detector input         benches use a 2/1 um NMOS diode and 100 fF
-=============================  =====================  ==========================================
+=============================  =====================  ===============================================
 
 Specification and results
 -------------------------
@@ -63,51 +65,51 @@ clean-clone CI run of ``signoff run signoff/kowl.toml`` with the ladder
 extracted (signoff's table names such a run "schematic", because the other
 blocks are not drawn).
 
-=========================================  ==========  ==========  ==================  ================
-Row                                        Limit       Worst       Corner              Netlist
-=========================================  ==========  ==========  ==================  ================
-DNL, every code                            0.5 LSB     0.093 LSB   slow 125 C 1.32 V   extracted ladder
-DNL, worst of 30 mismatch samples          0.5 LSB     0.299 LSB   typical, sample 26  extracted ladder
-INL, worst of 30 mismatch samples          0.75 LSB    0.216 LSB   typical, sample 5   extracted ladder
-DNL mismatch, stretch (not met)            0.25 LSB    0.299 LSB   typical, sample 26  extracted ladder
-Full-scale gain error against 63/64 IREF   3 %         0.96 %      slow                extracted ladder
-Full-scale change, 1.08 to 1.32 V          1 LSB       0.104 LSB   fast                extracted ladder
-Compliance at code 63                      0.25 LSB    0.0019 LSB  slow, row's corner  extracted ladder
-Compliance at every corner (own row)       0.25 LSB    0.0097 LSB  fast                extracted ladder
-Supply current, IREF excluded              70 uA       60.4 uA     typical, code 63    extracted ladder
-Settling, code 0 to 63, to 0.5 LSB         5 us        2.49 us     slow                extracted ladder
-Settling, carry 63 to 32 (own row)         5 us        1.93 us     fast                extracted ladder
-Settling, carry 32 to 31 (own row)         5 us        1.80 us     fast                extracted ladder
-Settling, carry 31 to 32 (own row)         5 us        1.76 us     fast                extracted ladder
-Glitch, 31 to 32 (own row)                 2 LSB       0.41 LSB    fast                extracted ladder
-Glitch, 32 to 31 (own row)                 2 LSB       0.65 LSB    slow                extracted ladder
-Glitch, 63 to 32 (own row)                 2 LSB       1.05 LSB    slow                extracted ladder
-Glitch, 32 to 63 (own row)                 2 LSB       0.43 LSB    fast                extracted ladder
-Glitch, 63 to 0 (own row)                  2 LSB       0.66 LSB    slow                extracted ladder
-Glitch, 0 to 63 (own row)                  2 LSB       0.035 LSB   slow                extracted ladder
-Supply edge, code 63, down (own row)       2 LSB       1.00 LSB    slow                extracted ladder
-Supply edge, code 63, up (own row)         2 LSB       0.97 LSB    slow                extracted ladder
-Supply edge, code 32, down (own row)       2 LSB       0.87 LSB    fast                extracted ladder
-Supply edge, code 32, up (own row)         2 LSB       0.80 LSB    fast                extracted ladder
-Filter time constant (own row)             0.1-0.2 us  0.11-0.19   fast, slow          extracted ladder
-Peak after EN rises, code 63 (own row)     10 % FS     0.63 %      fast                extracted ladder
-Settling after EN rises (own row)          5 us        3.43 us     slow                extracted ladder
-Peak after a 1 us VDD ramp (own row)       10 % FS     0.72 %      fast                extracted ladder
-Settling after the VDD ramp (own row)      5 us        4.11 us     slow                extracted ladder
-Phase margin, codes 0, 1, 32 and 63        55 deg min  76.3 deg    fast                extracted ladder
-VG driver phase margin, bus as drawn (own) 55 deg min  58.3 deg    slow                extracted ladder
-VG driver phase margin, 184 pF added (own) 55 deg min  78.8 deg    slow                extracted ladder
-Booster phase margin, codes 0, 1, 63 (own) 55 deg min  74.1 deg    fast                extracted ladder
-Staircase fallbacks past the first point   0           0           every point         extracted ladder
-First-point fallbacks (own rows)           0           0           points and samples  extracted ladder
-Code walk with enable, typical             0.5 LSB     0.181 LSB   typical             extracted ladder
-Code walk with enable, every corner        0.75 LSB    0.224 LSB   slow                extracted ladder
-IOUTL to DUMPL, settled steps              5 mV        0.15 mV     fast                extracted ladder
-Model DNL against the transistors          0.1 LSB     0.017 LSB   slow                model, extracted
-Model DNL (own row)                        0.5 LSB     0.101 LSB   fast                model
-Model to transistors, 5 samples (own)      0.1 LSB     0.049 LSB   typical, sample 3   model, extracted
-Ladder alone, every code                   0.5 LSB     0.188 LSB   slow                extracted ladder
-=========================================  ==========  ==========  ==================  ================
+===========================================================  ==========  ==========  ==================  ================
+Row                                                          Limit       Worst       Corner              Netlist
+===========================================================  ==========  ==========  ==================  ================
+DNL, every code                                              0.5 LSB     0.093 LSB   slow 125 C 1.32 V   extracted ladder
+DNL, worst of 30 mismatch samples                            0.5 LSB     0.299 LSB   typical, sample 26  extracted ladder
+INL, worst of 30 mismatch samples                            0.75 LSB    0.216 LSB   typical, sample 5   extracted ladder
+DNL mismatch, stretch (not met)                              0.25 LSB    0.299 LSB   typical, sample 26  extracted ladder
+Full-scale gain error against 63/64 IREF                     3 %         0.96 %      slow                extracted ladder
+Full-scale change, 1.08 to 1.32 V                            1 LSB       0.104 LSB   fast                extracted ladder
+Compliance at code 63                                        0.25 LSB    0.0019 LSB  slow, row's corner  extracted ladder
+Compliance at every corner (own row)                         0.25 LSB    0.0097 LSB  fast                extracted ladder
+Supply current, IREF excluded                                70 uA       60.4 uA     typical, code 63    extracted ladder
+Settling, code 0 to 63, to 0.5 LSB                           5 us        2.49 us     slow                extracted ladder
+Settling, carry 63 to 32 (own row)                           5 us        1.93 us     fast                extracted ladder
+Settling, carry 32 to 31 (own row)                           5 us        1.80 us     fast                extracted ladder
+Settling, carry 31 to 32 (own row)                           5 us        1.76 us     fast                extracted ladder
+Glitch, 31 to 32 (own row)                                   2 LSB       0.41 LSB    fast                extracted ladder
+Glitch, 32 to 31 (own row)                                   2 LSB       0.65 LSB    slow                extracted ladder
+Glitch, 63 to 32 (own row)                                   2 LSB       1.05 LSB    slow                extracted ladder
+Glitch, 32 to 63 (own row)                                   2 LSB       0.43 LSB    fast                extracted ladder
+Glitch, 63 to 0 (own row)                                    2 LSB       0.66 LSB    slow                extracted ladder
+Glitch, 0 to 63 (own row)                                    2 LSB       0.035 LSB   slow                extracted ladder
+Supply edge, code 63, down (own row)                         2 LSB       1.00 LSB    slow                extracted ladder
+Supply edge, code 63, up (own row)                           2 LSB       0.97 LSB    slow                extracted ladder
+Supply edge, code 32, down (own row)                         2 LSB       0.87 LSB    fast                extracted ladder
+Supply edge, code 32, up (own row)                           2 LSB       0.80 LSB    fast                extracted ladder
+Filter time constant (own row)                               0.1-0.2 us  0.11-0.19   fast, slow          extracted ladder
+Peak after EN rises, code 63 (own row)                       10 % FS     0.63 %      fast                extracted ladder
+Settling after EN rises (own row)                            5 us        3.43 us     slow                extracted ladder
+Peak after a 1 us VDD ramp, IREF on 20 us before (own row)   10 % FS     0.72 %      fast                extracted ladder
+Settling after the VDD ramp, IREF on 20 us before (own row)  5 us        4.11 us     slow                extracted ladder
+Phase margin, codes 0, 1, 32 and 63                          55 deg min  76.3 deg    fast                extracted ladder
+VG driver phase margin, bus as drawn (own)                   55 deg min  58.3 deg    slow                extracted ladder
+VG driver phase margin, 184 pF added (own)                   55 deg min  78.8 deg    slow                extracted ladder
+Booster phase margin, codes 0, 1, 63 (own)                   55 deg min  74.1 deg    fast                extracted ladder
+Staircase fallbacks past the first point                     0           0           every point         extracted ladder
+First-point fallbacks (own rows)                             0           0           points and samples  extracted ladder
+Code walk with enable, typical                               0.5 LSB     0.181 LSB   typical             extracted ladder
+Code walk with enable, every corner                          0.75 LSB    0.224 LSB   slow                extracted ladder
+IOUTL to DUMPL, settled steps                                5 mV        0.15 mV     fast                extracted ladder
+Model DNL against the transistors                            0.1 LSB     0.017 LSB   slow                model, extracted
+Model DNL (own row)                                          0.5 LSB     0.101 LSB   fast                model
+Model to transistors, 5 samples (own)                        0.1 LSB     0.049 LSB   typical, sample 3   model, extracted
+Ladder alone, every code                                     0.5 LSB     0.188 LSB   slow                extracted ladder
+===========================================================  ==========  ==========  ==================  ================
 
 The stretch row gates nothing. This run's draw has its two worst samples
 at the MSB step (0.299 and 0.255 LSB). The DNL sigma there is 0.112 LSB
@@ -149,7 +151,7 @@ Quantity                                         Value                          
 ===============================================  ===============================  =======================
 LSB (IOUT at code 63 over 63)                    156.6 nA typical                 linearity
 Output at code 0                                 28.5 nA typical, 16.0 nA fast    linearity
-Supply current at code 0                         44.3 uA typical                  current
+Supply current at code 0                         50.4 uA typical                  current
 Unity-gain frequency of the output loop          0.93 to 1.08 MHz                 stability
 Low-frequency loop gain                          59 to 65 dB                      stability
 VG driver unity gain, bus as drawn               0.57 to 0.97 MHz                 vg_stability
@@ -160,7 +162,7 @@ VG dip at a code step                            4.1 to 10.0 mV                 
 VG dip, code 0 to 63                             4.8 to 11.9 mV                   settling
 Filter time constant                             0.130, 0.189, 0.111 us           noise
 Output noise, code 63, 1 kHz to 10 MHz           0.068 to 0.072 LSB rms           noise
-Update hold, edge of D to TRACK at VDD/2        1.60, 1.50, 1.74 us              carries (scratch)
+Update hold, edge of D to TRACK at VDD/2         1.60, 1.50, 1.74 us              carries (scratch)
 IREF pin before EN rises                         0.48 to 0.54 V                   enable
 ===============================================  ===============================  =======================
 
@@ -223,14 +225,23 @@ Enable and power-up
 
 The steering stays on DUMPL after EN rises, or after VDD comes up with EN
 high, until the output loop's gate GC has passed about 0.35 V and a
-release delay has run out. The VG driver's OTA then restores the bus and
-IOUT rises with a peak of at most 0.63 % of full scale after EN and 0.72 %
-after a 1 us supply ramp (fast), and settles within 1.9 to 4.1 us (rows
-above). The output booster's 3 uA branches bring its gate down from VDD
-before the delayed current reaches Mout. While VDD is off, a device on the IREF pin holds VCN at VSS, so the
-pin stays put before the supply comes up. Under mismatch (``signoff sim
-signoff/kowl.toml enable --corner typ_1p20V_27C --samples 8``, ladder
-extracted, on the final circuits) the peaks stay within 0.57 % after EN and
+release delay has run out. The VG driver's OTA then restores the bus.
+After EN rises, IOUT peaks at most 0.63 % of full scale above its final
+value (fast) and settles within 1.94 to 3.43 us (rows above).
+
+The power-up rows hold with IREF flowing for 20 us before a 1 us supply
+ramp, as in the enable bench, whose D and EN come from a supply that is
+already up. IOUT then peaks at most 0.72 % of full scale (fast) and settles
+within 2.19 to 4.11 us of the ramp's start. When IREF starts together with
+the supply ramp or later, the peak after the ramp is several percent of
+full scale at fast, and the settling fails its 5 us own row at slow.
+
+The output booster's 3 uA branches bring its gate down from VDD before the
+delayed current reaches Mout. While VDD is off, a device on the IREF pin
+holds VCN at VSS, so the pin stays put before the supply comes up. Under
+mismatch, in the same bench with IREF on 20 us before the ramp (``signoff
+sim signoff/kowl.toml enable --corner typ_1p20V_27C --samples 8``, ladder
+extracted, on the final circuits), the peaks stay within 0.57 % after EN and
 0.37 % after the ramp, and every sample settles within 2.77 us. The slow and
 fast corners were run with 8 samples each on the design before the update
 hold (peaks within 1.05 % and 4.52 %, settled within 4.2 us) and not again.
@@ -263,15 +274,17 @@ Power-down
 ----------
 
 With EN low every steering unit parks on DUMPL, the bias, VG driver, OTA,
-mirror and booster are off, and XO is pulled to VSS. The function bench ends each walk with EN
-falling at code 63 and holds it low for 30 us.
+mirror and booster are off, and XO is pulled to VSS. The function bench
+starts each walk with EN low at code 0, ends it with EN falling at code 63
+and holds EN low for 30 us. The table gives the larger of those two EN-low
+steps, each the mean of its last 30 %.
 
 ==================  ==============  ==============  =======================
 Corner              IOUT            IDD             Limit
 ==================  ==============  ==============  =======================
-typical, 27 C       0.08 nA         0.018 uA        1 nA and 1 uA
-slow, -40 C         0.15 nA         0.001 uA        1 nA and 1 uA
-fast, 125 C         1.3 nA          1.24 uA         20 nA and 5 uA
+typical, 27 C       0.08 nA         0.021 uA        1 nA and 1 uA
+slow, -40 C         0.15 nA         0.0013 uA       1 nA and 1 uA
+fast, 125 C         1.3 nA          1.63 uA         20 nA and 5 uA
 ==================  ==============  ==============  =======================
 
 Above 27 C the off output devices leak, so the hot power-down limits are

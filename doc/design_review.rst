@@ -477,3 +477,10 @@ plan of the output filter was read by hand calculation (DR-19 to DR-23).
      - blocks the filter
      - 60 kohm of rppd.
      - Own row filter_time_constant.
+   * - Power-up
+     - Datasheet's ramp figures hold only with IREF flowing 20 us before
+       VDD; with IREF at or after the ramp, fast peaks several percent,
+       slow settling fails 5 us.
+     - minor
+     - Datasheet and README state it.
+     - Enable bench, IREF early only.

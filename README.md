@@ -62,8 +62,10 @@ with its corner and the run that made it.
 | Glitch beyond the step at 31-32, 32-31, 63-32, 32-63, 63-0, 0-63 (own rows) | 2 LSB | 1.05 LSB | slow, 63 to 32 |
 | IOUT through a 240 mV, 10 ns supply edge, codes 32 and 63, both ways (own rows) | 2 LSB | 1.00 LSB | slow, code 63, falling |
 | Filter time constant (own row) | 0.1 to 0.2 us | 0.111 to 0.189 us | fast, slow |
-| Enable and supply-ramp overshoot (own rows) | 10 % | 0.72 % | fast |
-| Enable and supply-ramp settling (own rows) | 5 us | 4.11 us | slow |
+| Overshoot after EN rises (own row) | 10 % | 0.63 % | fast |
+| Settling after EN rises (own row) | 5 us | 3.43 us | slow |
+| Overshoot after a 1 us VDD ramp, IREF on 20 us before (own row) | 10 % | 0.72 % | fast |
+| Settling after a 1 us VDD ramp, IREF on 20 us before (own row) | 5 us | 4.11 us | slow |
 | Phase margin of the output loop | 55 deg min | 76.3 deg | fast |
 | Phase margin of the VG driver, bus as drawn and 184 pF added (own rows) | 55 deg min | 58.3 deg, 78.8 deg | slow |
 | Phase margin of the output booster (own row) | 55 deg min | 74.1 deg | fast |
@@ -75,6 +77,12 @@ with its corner and the run that made it.
 | Model DNL against the transistors | 0.1 LSB | 0.017 LSB | slow |
 | Model DNL, own row | 0.5 LSB | 0.101 LSB | fast |
 | Model against the transistors, 5 mismatch samples (own row) | 0.1 LSB | 0.049 LSB | typical |
+
+The power-up rows hold with IREF flowing for 20 us before VDD rises, as in
+the enable bench. When IREF starts together with the supply ramp or later,
+the peak after the ramp is several percent of full scale at fast, and the
+settling fails its 5 us own row at slow (KOWL datasheet, Enable and
+power-up).
 
 In the clean-clone CI run every row of kowl.toml was met (spec 40 of 40).
 Four of the five planted faults were caught. The swapped OTA inputs were
@@ -107,14 +115,13 @@ the Python tests, and runs `signoff run` on every configuration in signoff/.
 `.ci/run` installs python3-venv and puts a virtual environment under build/
 first on PATH for the tests and the benches' post steps, so it runs with the
 machine's plain PATH too. A clean-clone `.ci/run` with an empty HOME and
-/usr/bin first on PATH took 71 min 54 s on 8 cores, far over the 30-minute
-aim: signoff on kowl.toml took 2015 s for the rows and 2260 s for the five
-planted faults. A design check ran beside it for about 15 minutes of the
-rows. The 64-code staircase costs 2.2 to 2.6 s of CPU a code (doc/notes.rst,
-Staircase), and the 15 runs of the bit-4 DNL fault ran one after another.
-That run ended SIGNOFF FAIL on kowl.toml before the fault above was listed,
-so kowl_ladder.toml did not run in it; a separate `signoff run
-signoff/kowl_ladder.toml` on the same ladder ended SIGNOFF PASS.
+/usr/bin first on PATH took 64 min 35 s on 8 cores, far over the 30-minute
+aim: signoff on kowl.toml took 1700 s for the rows and 2107 s for the five
+planted faults. The 64-code staircase costs 2.2 to 2.6 s of CPU a code
+(doc/notes.rst, Staircase), and the runs of the bit-4 DNL fault ran one
+after another. That run ended SIGNOFF OPEN on kowl.toml, whose one open item
+is the swapped-OTA fault on signoff/pending, and SIGNOFF PASS on
+kowl_ladder.toml.
 
 `make main` builds the netlists, the layout and the model and runs the
 linearity bench at typical, 27 C (two supply points side by side). It took
